@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# Makefile  build and test targets of gist-rfvga
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
+LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
+
+.PHONY: all cosim test clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Logic library for d_cosim
+# ------------------------------------------------------------------------------
+cosim: $(COSIM_LIB)
+
+# vlnggen ends with status 0 even when Verilator or g++ fails, so the folder is
+# cleared first and the library is checked afterwards.
+$(COSIM_LIB): $(LOGIC)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module agc_cosim $(addprefix $(CURDIR)/,$(LOGIC)) \
+		> vlnggen.log 2>&1 < /dev/null || (cat vlnggen.log; exit 1)
+	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no $@"; exit 1)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build/cosim build/tests

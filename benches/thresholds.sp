@@ -1,0 +1,142 @@
+* thresholds.sp  detector thresholds by bisection of the tone level
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param f_rf   = 600meg
+.param v_cm   = 1.5
+.param amp    = 0.1
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Vdig  vdig  0 {vdig}
+Vrefs vrefs 0 1.2
+Rref  vrefs vref 1k
+
+* tone at the VGA output common mode, 300 ohm and 300 fF a side
+Vsp   tonep 0 dc {v_cm} sin({v_cm} {amp/2} {f_rf}) ac 0.5
+Vsn   tonen 0 dc {v_cm} sin({v_cm} {-amp/2} {f_rf}) ac -0.5
+Rsp   tonep inp 300
+Rsn   tonen inn 300
+Cmp   inp   0 300f
+Cmn   inn   0 300f
+
+* 20 MHz clock, one falling edge at 45 ns after the kit inverter
+Vclk  clki 0 pulse(0 {vdig} 44.95n 100p 100p 24.9n 50n)
+Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+Xbias vdd 0 vbn vbp vbg vcas bias
+Xdet  vdd 0 inp inn vref vbn vbp vdet vrefh vrefl detector
+Xhi   vdd 0 vrefh vdet  clk vbn vbp det_hi comparator
+Xlo   vdd 0 vdet  vrefl clk vbn vbp det_lo comparator
+
+* A third comparator across the references gives vdet, vrefh and vrefl two
+* comparator inputs each, so kickback and settling load them equally.
+Xeq   vdd 0 vrefh vrefl clk vbn vbp det_eq comparator
+
+* logic inputs as loads
+Xlhi  det_hi 0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
+Xllo  det_lo 0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
+Xleq  det_eq 0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save inp inn det_hi det_lo
+
+* ------------------------------------------------------------------------------
+* Pin level per source volt at 600 MHz
+* ------------------------------------------------------------------------------
+ac lin 1 600meg 600meg
+let pin_gain = abs(v(inp) - v(inn))
+set gain_text = "$&pin_gain"
+setplot const
+let gain_pins = $gain_text
+destroy all
+
+* ------------------------------------------------------------------------------
+* Bisection of both thresholds
+* ------------------------------------------------------------------------------
+* Levels are dB about the nominal differential peak at the pins (200 mV high,
+* 115 mV low). Seven halvings of the 8 dB bracket leave 0.0625 dB. The
+* bookkeeping lives in the const plot because every transient plot is destroyed.
+let vpk_high = 0.2
+let vpk_low  = 0.115
+let result   = vector(2)
+let which    = 0
+while which < 2
+  let lo = -4
+  let hi = 4
+  let lo_moved = 0
+  let hi_moved = 0
+  let step = 0
+  while step < 7
+    let mid = (lo + hi) / 2
+    if which = 0
+      let vpk = vpk_high * 10^(mid / 20)
+    else
+      let vpk = vpk_low * 10^(mid / 20)
+    end
+    let amp_src = vpk / gain_pins
+    alterparam amp = $&amp_src
+    reset
+    tran 20p 60n 30n
+    meas tran read_hi find v(det_hi) at=58n
+    meas tran read_lo find v(det_lo) at=58n
+    set hi_text = "$&read_hi"
+    set lo_text = "$&read_lo"
+    setplot const
+    destroy all
+    let flag_hi = $hi_text
+    let flag_lo = $lo_text
+    let above = 0
+    if which = 0
+      if flag_hi > 0.9
+        let above = 1
+      end
+    else
+      if flag_lo < 0.9
+        let above = 1
+      end
+    end
+    if above = 1
+      let hi = mid
+      let hi_moved = 1
+    else
+      let lo = mid
+      let lo_moved = 1
+    end
+    let step = step + 1
+  end
+  let found = (lo + hi) / 2
+  if hi_moved = 0
+    let found = 4
+  end
+  if lo_moved = 0
+    let found = -4
+  end
+  let result[which] = found
+  let which = which + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let high_err = result[0]
+let low_err  = result[1]
+let window   = 4.8 + high_err - low_err
+echo "high_err_db = $&high_err"
+echo "low_err_db = $&low_err"
+echo "window_db = $&window"
+.endc
+.end

@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* rfvga.spice  top of the RF VGA macro
+* ------------------------------------------------------------------------------
+.subckt rfvga vdd vss inp inn outp outn csel0 csel1 csel2 csel3
++ fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 clk vref det_hi det_lo
+
+* bias
+Xbias vdd vss vbn vbp vbg vcas bias
+
+* signal path
+Xatten inp inn vbg g0p g0n g1p g1n g2p g2n g3p g3n vss atten
+Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
++      fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vbn vcas vdd vss vga_core
+
+* power detector and comparators
+Xdet   vdd vss outp outn vref vbn vbp vdet vrefh vrefl detector
+Xcmphi vdd vss vdet vrefh clk vbn vbp det_hi comparator
+Xcmplo vdd vss vrefl vdet clk vbn vbp det_lo comparator
+
+* estimated wire loads
+* tap routes 15 fF, output routes to the pins 20 fF, bias rails 50 fF
+Cw_g0p g0p vss 15f
+Cw_g0n g0n vss 15f
+Cw_g1p g1p vss 15f
+Cw_g1n g1n vss 15f
+Cw_g2p g2p vss 15f
+Cw_g2n g2n vss 15f
+Cw_g3p g3p vss 15f
+Cw_g3n g3n vss 15f
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
+Cw_vbn vbn vss 50f
+Cw_vcas vcas vss 50f
+
+.ends rfvga

@@ -1,0 +1,170 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  review findings of the gist-rfvga plan
+.. ------------------------------------------------------------------------------
+
+=========================
+gist-rfvga design review
+=========================
+
+1. Scope
+========
+
+The plan of gist-rfvga was reviewed before the first netlist by readers who
+had no part in it. Each finding below names a case that fails on the plan,
+its severity, the change made, and the bench or test that covers it. A second
+set of cases (C1 to C4) came from a later reading of the plan and the
+specification. Faults found while the first cut was built are listed in
+section 3, and each has a note in ``doc/notes``.
+
+Severity is *high* where a limit of the specification fails, *medium* where a
+figure loses its margin or a bench cannot judge its row, and *low* where only
+the documentation is affected.
+
+2. Findings on the plan
+=======================
+
+The table lists every finding on the plan and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 0.08 V of degeneration the cell gives about 7 dB at 600 MHz and
+       under 6 dB at 862 MHz at ss_cold, so the maximum-code gain fails.
+     - high
+     - Degeneration of 20 ohm a side (30 mV), output node budgeted, loads
+       raised to 360 ohm.
+     - ``gain_band`` at every corner
+   * - R2
+     - A bare squarer gives 3 to 12 mV at the low threshold, which offsets
+       and kickback swamp.
+     - high
+     - Buffer, large-device squarer into a poly load and matched averaging
+       in each of three paths, preamp ahead of each StrongARM, at least
+       40 mV of swing.
+     - ``thresholds`` with 30 mismatch samples at three corners,
+       ``detector_swing`` design bench
+   * - R3
+     - A bench current through a poly ladder moves the thresholds with the
+       sheet resistance, +2.7 dB at ss_cold.
+     - high
+     - Thresholds and the bias common mode are taps of one poly string
+       across ``vref``.
+     - ``thresholds`` at ss_cold and ff_hot
+   * - R4
+     - A gate-only shunt at tap 1 moves the 24/23 step from 0.2 to 2.5 dB
+       over corners.
+     - high
+     - MIM is at least 80 % of every shunt at taps 1 to 3, and every tap
+       capacitor is a multiple of one 11 fF unit.
+     - ``gain_sweep`` at every corner; crossing runs pending
+   * - R5
+     - The output common-mode step at a coarse change reads as power, and
+       the loop bounces between codes 23 and 24.
+     - high
+     - Buffer tails reject the common mode, coupling of 3 ns or less, one
+       held cycle after each coarse change in the logic, step level set
+       from the gain measured in the same run.
+     - ``agc_step``, ``detector_swing``
+   * - R6
+     - A 4 us step bench cannot hold two settling periods of up to 40 cycles
+       and the hunting count.
+     - medium
+     - 6.5 us with steps at 0.5 and 3.5 us, 41 printed when unsettled.
+     - ``tests/test_agc_settle.py``
+   * - R7
+     - On the 100 us ramp the bias settles before the ramp ends, so a time
+       from the ramp end is negative.
+     - medium
+     - ``settle_us`` is the last exit from the band after the ramp end, and
+       0 when the current never leaves it.
+     - ``tests/test_bias_settle.py``
+   * - R8
+     - At code 31 with ``det_lo`` high the literal rule raises and the code
+       wraps to 0, and both flags high fire both rules.
+     - high
+     - Lowering has priority and the code saturates at 0 and 31.
+     - ``tests/agc_ctrl_tb.sv``, falling step of ``agc_step``
+   * - R9
+     - The planned benches use nearly all of the 30 minute CI aim.
+     - medium
+     - Threshold search bracketed to +-4 dB, transistor count of
+       ``agc_step`` kept low, wall time printed by every CI run.
+     - CI log
+   * - R10
+     - At L=0.15 the main and dump drains differ enough to make the 6 to 7
+       step 2.41 dB.
+     - high
+     - Main and dump devices at L=0.3.
+     - ``gain_sweep`` at every corner
+   * - R11
+     - Taps designed from the operating-point gate capacitance put tap 1 at
+       -13.85 dB.
+     - high
+     - Taps designed from the on cell's AC gate capacitance at 600 MHz
+       (0.19 pF a side), input load held under 0.55 pF.
+     - ``gain_sweep`` (24/23 step)
+   * - R12
+     - The output DC level moves with the code.
+     - low
+     - The output is specified for an AC-coupled mixer and the range is
+       given in the README.
+     - README port table
+   * - C1
+     - An RSSI flag whose trip point lies inside the window and ``det_lo``
+       alternate for ever, lowering and raising one step at 10 MHz.
+     - high
+     - After a lowering caused by an RSSI flag the new code is a ceiling
+       until a retry timer of 4096 clocks or reset releases it.
+     - ``tests/agc_ctrl_tb.sv``; whole-circuit case pending
+   * - C2
+     - Two carriers 5 MHz apart swing the detector across both thresholds
+       every 200 ns, and the loop follows the envelope.
+     - high
+     - Twelve equal decisions in a row are needed before the first step of
+       a move, then the code steps every clock.
+     - ``tests/agc_ctrl_tb.sv``; whole-circuit case pending
+   * - C3
+     - A step from -32 dBm settles at code 31 far below the window, which the
+       bench scored as settled.
+     - high
+     - Levels from the measured code-31 gain (about -18 and +12 dBm at tt),
+       so both ends settle inside the window, and no code-31 exception in
+       ``settle_cycles``.
+     - ``agc_step``, ``tests/test_agc_settle.py``
+   * - C4
+     - A beta multiplier that never starts stays inside a band centred on
+       its own final current, so ``settle_us`` prints 0.
+     - high
+     - The band is centred on the running current solved separately at that
+       corner, and a ramp that ends outside it prints a failing time.
+     - ``bias_startup``, ``tests/test_bias_settle.py``, start-up fault
+
+3. Faults found while building
+==============================
+
+The first cut met the faults below. Each is kept with its cause and fix in
+``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Fix
+     - Note
+   * - Tap capacitors at one unit each, gain -15 dB
+     - MIM arrays carry ``m`` as well as ``mult``
+     - ``mim-multiplier.md``
+   * - Gm cell tail in triode with the pair sources at 0.2 V
+     - Pair sources near 0.3 V, tail 10 % wider
+     - ``tail-headroom.md``
+   * - Code pins low at the operating point under d_cosim
+     - Maximum-code gain taken from a short transient in reset
+     - ``cosim-operating-point.md``

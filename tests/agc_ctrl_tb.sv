@@ -1,0 +1,344 @@
+// -----------------------------------------------------------------------------
+// agc_ctrl_tb.sv  self-checking testbench of the AGC logic
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module agc_ctrl_tb;
+
+  localparam int RUN_LENGTH  = 12;
+  localparam int RETRY_COUNT = 4096;
+
+  logic       clk    = 1'b0;
+  logic       rst_n  = 1'b1;
+  logic       det_hi = 1'b0;
+  logic       det_lo = 1'b0;
+  logic       rssi1  = 1'b0;
+  logic       rssi2  = 1'b0;
+  logic [4:0] code,    code_nohold;
+  logic [3:0] csel,    csel_nohold;
+  logic [7:1] fsel,    fsel_nohold;
+
+  // ---------------------------------------------------------------------------
+  // Devices under test
+  // ---------------------------------------------------------------------------
+  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .RETRY_COUNT(RETRY_COUNT)) dut (
+    .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
+    .rssi1(rssi1), .rssi2(rssi2), .code(code), .csel(csel), .fsel(fsel)
+  );
+
+  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .RETRY_COUNT(RETRY_COUNT), .COARSE_HOLD(1'b0)) dut_nohold (
+    .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
+    .rssi1(rssi1), .rssi2(rssi2), .code(code_nohold), .csel(csel_nohold), .fsel(fsel_nohold)
+  );
+
+  // rising edges at 25 ns + n x 50 ns
+  always #25 clk = ~clk;
+
+  // ---------------------------------------------------------------------------
+  // Check bookkeeping
+  // ---------------------------------------------------------------------------
+  int checks   = 0;
+  int failures = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 20)
+        $display("FAIL at %t: %s", $time, what);
+    end
+  endtask
+
+  task automatic expect_code(input int value, input string what);
+    check(code === 5'(value), $sformatf("%s: code %0d, expected %0d", what, code, value));
+  endtask
+
+  // Flags change at the falling edge, as the comparators drive them.
+  task automatic flags(input bit hi, input bit lo, input bit r1, input bit r2);
+    det_hi = hi;
+    det_lo = lo;
+    rssi1  = r1;
+    rssi2  = r2;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic go_to(input int target);
+    int guard;
+    guard = 0;
+    while (code !== 5'(target) && guard < 400) begin
+      if (code > 5'(target))
+        flags(1, 0, 0, 0);
+      else
+        flags(0, 1, 0, 0);
+      cycles(1);
+      guard++;
+    end
+    flags(0, 0, 0, 0);
+    cycles(1);
+    expect_code(target, "go_to");
+  endtask
+
+  // code changes seen at falling edges
+  int         code_changes = 0;
+  logic [4:0] code_seen    = 5'd31;
+
+  always @(negedge clk) begin
+    if (code !== code_seen)
+      code_changes++;
+    code_seen = code;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Reference model
+  // ---------------------------------------------------------------------------
+  int model_code, model_dir, model_len, model_ceiling, model_retry, model_next, decision;
+  bit model_blank;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      model_code    = 31;
+      model_dir     = 0;
+      model_len     = 0;
+      model_blank   = 0;
+      model_ceiling = 31;
+      model_retry   = 0;
+    end else begin
+      decision   = (det_hi || rssi1 || rssi2) ? -1 : (det_lo ? 1 : 0);
+      model_next = model_code;
+
+      if (model_blank) begin
+        model_blank = 0;
+      end else begin
+        if (decision == 0) begin
+          model_dir = 0;
+          model_len = 0;
+        end else if (decision == model_dir) begin
+          model_len = (model_len < RUN_LENGTH) ? model_len + 1 : RUN_LENGTH;
+        end else begin
+          model_dir = decision;
+          model_len = 1;
+        end
+        if (model_len == RUN_LENGTH) begin
+          if (decision < 0 && model_code > 0)
+            model_next = model_code - 1;
+          else if (decision > 0 && model_code < model_ceiling)
+            model_next = model_code + 1;
+        end
+        model_blank = (model_next / 8) != (model_code / 8);
+      end
+
+      if ((rssi1 || rssi2) && model_next < model_code) begin
+        model_ceiling = model_next;
+        model_retry   = 0;
+      end else if (model_ceiling != 31) begin
+        if (model_retry == RETRY_COUNT - 1) begin
+          model_ceiling = 31;
+          model_retry   = 0;
+        end else begin
+          model_retry++;
+        end
+      end
+
+      model_code = model_next;
+    end
+  end
+
+  function automatic logic [7:1] thermometer(input int fine);
+    for (int k = 1; k <= 7; k++)
+      thermometer[k] = (k <= fine);
+  endfunction
+
+  always @(negedge clk) begin
+    if (rst_n)
+      check(code === 5'(model_code) && csel === 4'(1 << (model_code / 8))
+            && fsel === thermometer(model_code % 8),
+            $sformatf("model: code %0d csel %b fsel %b, model code %0d", code, csel, fsel, model_code));
+  end
+
+  // ---------------------------------------------------------------------------
+  // Stimulus
+  // ---------------------------------------------------------------------------
+  int changes_before;
+  int lowered_at;
+  int cycle;
+
+  initial begin
+    $timeformat(-9, 1, " ns", 12);
+
+    // reset, asynchronous and ahead of the first clock edge
+    #5 rst_n = 1'b0;
+    #5;
+    check(!$isunknown({code, csel, fsel}), "outputs known in reset");
+    expect_code(31, "reset");
+    check(csel === 4'b1000 && fsel === 7'b1111111, "reset decode");
+    flags(1, 0, 1, 1);
+    #100;
+    expect_code(31, "flags ignored in reset");
+    flags(0, 0, 0, 0);
+    #10 rst_n = 1'b1;
+    cycles(1);
+
+    // saturation at 31
+    flags(0, 1, 0, 0);
+    changes_before = code_changes;
+    cycles(40);
+    expect_code(31, "raise at 31");
+    check(code_changes == changes_before, "no change at 31");
+
+    // run of 12, coarse hold, saturation at 0
+    flags(1, 0, 0, 0);
+    cycles(RUN_LENGTH - 1);
+    expect_code(31, "eleventh det_hi");
+    check(code_nohold === 5'd31, "eleventh det_hi, no hold");
+    cycles(1);
+    expect_code(30, "twelfth det_hi");
+    for (int expected = 29; expected >= 0; expected--) begin
+      if (expected == 22 || expected == 14 || expected == 6) begin
+        cycles(1);
+        expect_code(expected + 1, "hold after coarse change");
+      end
+      cycles(1);
+      expect_code(expected, "lowering");
+    end
+    check(code_nohold === 5'd0 && csel_nohold === 4'b0001 && fsel_nohold === 7'b0,
+          "no-hold variant at 0 three cycles early");
+    changes_before = code_changes;
+    cycles(40);
+    expect_code(0, "lower at 0");
+    check(code_changes == changes_before, "no change at 0");
+
+    // raising needs its own run
+    flags(0, 1, 0, 0);
+    cycles(RUN_LENGTH - 1);
+    expect_code(0, "eleventh det_lo");
+    cycles(1);
+    expect_code(1, "twelfth det_lo");
+    go_to(13);
+
+    // lowering has priority
+    flags(1, 1, 0, 0);
+    cycles(RUN_LENGTH);
+    expect_code(12, "det_hi and det_lo");
+    flags(0, 0, 0, 0);
+    cycles(1);
+    go_to(13);
+
+    // a hold or the opposite decision ends the run
+    changes_before = code_changes;
+    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
+    flags(0, 0, 0, 0); cycles(1);
+    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
+    flags(0, 1, 0, 0); cycles(1);
+    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
+    flags(0, 0, 0, 0); cycles(1);
+    check(code_changes == changes_before, "interrupted runs");
+
+    // a run ends after a move too
+    flags(1, 0, 0, 0); cycles(RUN_LENGTH);
+    expect_code(12, "first move");
+    flags(0, 0, 0, 0); cycles(1);
+    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
+    expect_code(12, "run restarted after a hold");
+    cycles(1);
+    expect_code(11, "restarted run complete");
+    flags(0, 0, 0, 0); cycles(1);
+
+    // two-carrier envelope, 200 ns period
+    changes_before = code_changes;
+    repeat (100) begin
+      flags(1, 0, 0, 0); cycles(2);
+      flags(0, 1, 0, 0); cycles(2);
+    end
+    repeat (100) begin
+      flags(1, 0, 0, 0); cycles(1);
+      flags(0, 0, 0, 0); cycles(1);
+      flags(0, 1, 0, 0); cycles(1);
+      flags(0, 0, 0, 0); cycles(1);
+    end
+    repeat (100) begin
+      flags(1, 0, 0, 0); cycles(3);
+      flags(0, 1, 0, 0); cycles(1);
+    end
+    for (int k = 0; k < 200; k++) begin
+      flags(1, 0, 0, 0); cycles(1 + ($urandom % (RUN_LENGTH - 1)));
+      flags(0, 1, 0, 0); cycles(1 + ($urandom % (RUN_LENGTH - 1)));
+    end
+    flags(0, 0, 0, 0); cycles(1);
+    check(code_changes == changes_before, "two-carrier patterns");
+    expect_code(11, "after two-carrier patterns");
+
+    // RSSI lowering sets a ceiling
+    go_to(20);
+    flags(0, 1, 1, 0);
+    cycles(RUN_LENGTH);
+    expect_code(19, "rssi1 with det_lo");
+    lowered_at = $time;
+    flags(0, 1, 0, 0);
+    cycles(1000);
+    expect_code(19, "ceiling holds");
+    flags(1, 0, 0, 0);
+    cycles(RUN_LENGTH + 1);
+    expect_code(17, "det_hi below the ceiling");
+    flags(0, 1, 0, 0);
+    cycles(100);
+    expect_code(19, "raised to the ceiling only");
+
+    // release by the retry timer
+    cycle = ($time - lowered_at) / 50;
+    cycles(RETRY_COUNT - cycle);
+    expect_code(19, "last cycle under the ceiling");
+    cycles(1);
+    expect_code(20, "first raise after release");
+    cycles(100);
+    expect_code(31, "free to 31 after release");
+
+    // release by reset
+    go_to(26);
+    flags(0, 0, 0, 1);
+    cycles(RUN_LENGTH);
+    expect_code(25, "rssi2");
+    flags(0, 1, 0, 0);
+    cycles(100);
+    expect_code(25, "rssi2 ceiling holds");
+    flags(0, 1, 1, 1);
+    cycles(RUN_LENGTH);
+    expect_code(24, "both RSSI flags with det_lo");
+    flags(0, 0, 0, 0);
+    rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    cycles(1);
+    expect_code(31, "reset");
+    go_to(20);
+    flags(0, 1, 0, 0);
+    cycles(100);
+    expect_code(31, "free to 31 after reset");
+
+    // RSSI trip point inside the window does not limit-cycle
+    flags(0, 0, 0, 0);
+    cycles(1);
+    for (int k = 0; k < 200; k++) begin
+      flags(0, 1, code >= 22, 0);
+      cycles(1);
+    end
+    expect_code(21, "below the RSSI trip point");
+    changes_before = code_changes;
+    for (int k = 0; k < 3000; k++) begin
+      flags(0, 1, code >= 22, 0);
+      cycles(1);
+    end
+    check(code_changes == changes_before, "no limit cycle against RSSI");
+    flags(0, 0, 0, 0);
+    cycles(2);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    if (failures != 0)
+      $fatal(1, "agc_ctrl_tb failed");
+    $finish;
+  end
+
+endmodule

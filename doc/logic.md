@@ -1,0 +1,96 @@
+# AGC logic
+
+## 1. Design
+
+`agc_ctrl` closes the gain-control loop of the VGA. It holds the 5-bit gain code, reads the two detector comparators and the two downstream RSSI flags once per 20 MHz clock, and moves the code by at most one step per clock. Code 31 is the maximum gain. The coarse part (`code >> 3`) selects one of the four Gm cells and the fine part (`code & 7`) sets the splitting array.
+
+The flags are sampled at the rising edge of `clk`. The comparators decide at the falling edge and hold, so every flag is stable half a period before it is sampled. The code, `csel` and `fsel` change just after the rising edge. `csel` and `fsel` are decoded from the next code and registered, so the switch drivers never see a decode glitch when several code bits change together.
+
+The logic is synthesisable SystemVerilog with an active-low asynchronous reset. It contains 40 flip-flops and no latches.
+
+## 2. Ports
+
+The ports of `agc_ctrl` are listed below.
+
+| Port | Dir | Width | Description |
+|---|---|---|---|
+| `clk` | in | 1 | 20 MHz loop clock |
+| `rst_n` | in | 1 | asynchronous reset, active low, selects code 31 |
+| `det_hi` | in | 1 | output above the high threshold |
+| `det_lo` | in | 1 | output below the low threshold |
+| `rssi1`, `rssi2` | in | 1 | downstream RSSI flags, high for too much power |
+| `code` | out | 5 | gain code, for observation |
+| `csel` | out | 4 | coarse select, one-hot, bit `code >> 3` set |
+| `fsel` | out | 7 (`[7:1]`) | fine select, thermometer, bit k set for k <= `code & 7` |
+
+The parameters below set the loop timing.
+
+| Parameter | Default | Description |
+|---|---|---|
+| `RUN_LENGTH` | 12 | equal decisions needed before the first step |
+| `RETRY_COUNT` | 4096 | clocks from the last RSSI lowering to the release of the ceiling |
+| `COARSE_HOLD` | 1 | ignore the decision of the clock after a coarse change |
+
+## 3. Operation
+
+Each clock yields one decision from the sampled flags, as the table below gives. Lowering has priority over raising.
+
+| `det_hi` | `rssi1` or `rssi2` | `det_lo` | Decision |
+|---|---|---|---|
+| 1 | x | x | lower |
+| x | 1 | x | lower |
+| 0 | 0 | 1 | raise |
+| 0 | 0 | 0 | hold |
+
+A step needs a run of equal decisions. From a hold, the same direction must be decided on `RUN_LENGTH` consecutive clocks, and the code steps at the clock edge that samples the last of them. While the direction persists the code then steps at every clock. A hold or the opposite direction ends the run, and the next move again needs a full run. The code saturates at 0 and 31 and never wraps.
+
+The run keeps the loop from following the envelope of a modulated input. Two carriers 5 MHz apart move the short-term power with a 200 ns period (four clocks), so neither flag stays asserted for 12 clocks. A 30 dB input step still settles in about 34 clocks, which is 12 clocks of run, 19 steps and two coarse holds.
+
+After every change of the coarse part the decision of the next clock is ignored. The code holds, and the run is neither advanced nor ended, so a coarse crossing costs exactly one clock. The hold covers the detector settling from the output common-mode step of a coarse change.
+
+A lowering taken while `rssi1` or `rssi2` is high makes the new code a ceiling. `det_lo` cannot raise the code above the ceiling until it is released, either by reset or by the retry timer `RETRY_COUNT` clocks after the last RSSI lowering. With the defaults, the code can first rise above the ceiling at the 4097th clock edge after that lowering. Without the ceiling, an RSSI trip point inside the detector window gives a limit cycle (lower on RSSI, raise on `det_lo`). With it, the loop retries only once per timer period.
+
+## 4. Cosimulation
+
+`rtl/agc_cosim.v` wraps `agc_ctrl` with one input and one output vector for d_cosim, because vlnggen reorders separate ports. A d_cosim bracket list maps its vector most significant bit first. The table below gives the bit order.
+
+| Vector | Bits | Signal |
+|---|---|---|
+| `in` | 5 | `clk` |
+| `in` | 4 | `rst_n` |
+| `in` | 3 | `det_hi` |
+| `in` | 2 | `det_lo` |
+| `in` | 1 | `rssi1` |
+| `in` | 0 | `rssi2` |
+| `out` | 15:11 | `code[4:0]` |
+| `out` | 10:7 | `csel[3:0]` |
+| `out` | 6:0 | `fsel[7:1]` |
+
+`make cosim` builds `build/cosim/agc_cosim.so` with `ngspice vlnggen`, and the library is never committed. A deck reaches it through the sign-off root variable, and the instance and bridges of `benches/cosim_smoke.sp` are the ones in use:
+
+```
+ain    [clk rst_n det_hi det_lo rssi1 rssi2] [d_clk d_rst_n d_hi d_lo d_rs1 d_rs2] to_digital
+alogic [d_clk d_rst_n d_hi d_lo d_rs1 d_rs2]
++      [d_c4 d_c3 d_c2 d_c1 d_c0 d_cs3 d_cs2 d_cs1 d_cs0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1] agc
+aout   [d_c4 d_c3 d_c2 d_c1 d_c0 d_cs3 d_cs2 d_cs1 d_cs0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1]
++      [c4 c3 c2 c1 c0 cs3 cs2 cs1 cs0 f7 f6 f5 f4 f3 f2 f1] to_analog
+
+.model to_digital adc_bridge in_low={vdig/2} in_high={vdig/2} rise_delay=10p fall_delay=10p
+.model agc        d_cosim    simulation="$ROOT/build/cosim/agc_cosim.so" delay=300p
+.model to_analog  dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=100p t_fall=100p
+```
+
+The 300 ps output delay stands for the clock-to-output delay of the flip-flops. The registers of the Verilator model start at zero, and the asynchronous reset acts only on an edge of `rst_n` or at the first rising clock edge. Until then every output is zero (no Gm cell on), so a deck drops `rst_n` shortly after time zero. The operating point is still solved with all outputs at zero.
+
+## 5. Verification
+
+`make test` builds the library and runs the pytest suite under `tests/`. The results of the last run are given below.
+
+| Test | Content | Result |
+|---|---|---|
+| `tests/agc_ctrl_tb.sv` (Icarus) | reset to 31 ahead of any clock and with flags asserted, saturation at 31 and 0, lowering priority (`det_hi` with `det_lo`, RSSI with `det_lo`, both RSSI flags), the run of 12 and its interruption by a hold or the opposite decision, the exact code sequence over three coarse holds, `COARSE_HOLD` off, two-carrier patterns of period 4 and random runs shorter than 12 that must not move the code, the RSSI ceiling and its release by the timer on the expected clock and by reset, an RSSI trip point inside the window that must not limit-cycle, and a cycle-by-cycle reference model with decode checks at every code | 11566 checks, 0 failures |
+| Verilator lint | `-Wall` on `agc_ctrl` and `agc_cosim` | clean |
+| `benches/cosim_smoke.sp` (ngspice, d_cosim) | asynchronous reset to 31 before the first clock, `csel` 1000 and `fsel` 1111111 at reset, first step at the edge that samples the 12th `det_hi` (1075 ns plus logic delay), code 5 with `csel` 0001 and `fsel` 0011111 after 40 clocks of `det_hi` | pass |
+| Measurement scripts | `scripts/agc_settle.py` and `scripts/two_tone.py` on the synthetic traces in `tests/cases` | pass |
+
+The testbench prints `checks = N` and `failures = N` and exits non-zero on any failure.
