@@ -8,7 +8,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim test clean
+.PHONY: all cosim test agc_step signoff clean
 
 all: cosim
 
@@ -31,6 +31,15 @@ $(COSIM_LIB): $(LOGIC)
 # ------------------------------------------------------------------------------
 test: cosim
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Closed-loop step at tt, and the whole sign-off
+# ------------------------------------------------------------------------------
+agc_step: cosim
+	signoff sim signoff/rfvga.toml agc_step --corner tt
+
+signoff: cosim
+	signoff run signoff/rfvga.toml
 
 clean:
 	rm -rf build/cosim build/tests

@@ -37,8 +37,10 @@ Rsn   tonen inn 50
 Vclk clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
 Xck  clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
-* reset released after two clocks, RSSI flags held low
-Vrst rst_n 0 pwl(0 0 90n 0 90.1n {vdig})
+* Reset falls at 1 ns rather than at zero, because the cosimulated logic sees
+* only an edge and would hold code 0 until the first clock. It is released
+* after two clocks, and the RSSI flags are held low.
+Vrst rst_n 0 pwl(0 {vdig} 1n {vdig} 1.1n 0 90n 0 90.1n {vdig})
 Vrs1 rssi1 0 0
 Vrs2 rssi2 0 0
 

@@ -45,10 +45,18 @@ Xlo   vdd 0 vdet  vrefl clk vbn vbp det_lo comparator
 * comparator inputs each, so kickback and settling load them equally.
 Xeq   vdd 0 vrefh vrefl clk vbn vbp det_eq comparator
 
-* logic inputs as loads
-Xlhi  det_hi 0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
-Xllo  det_lo 0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
-Xleq  det_eq 0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
+* logic inputs as loads, each through an estimated route
+* The route also keeps the transient from stalling at a clock edge, which it
+* did with the inverter gate right on the latch output.
+Rwhi  det_hi whi 200
+Cwhi  whi    0   5f
+Xlhi  whi    0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
+Rwlo  det_lo wlo 200
+Cwlo  wlo    0   5f
+Xllo  wlo    0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
+Rweq  det_eq weq 200
+Cweq  weq    0   5f
+Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
@@ -73,6 +81,7 @@ destroy all
 let vpk_high = 0.2
 let vpk_low  = 0.115
 let result   = vector(2)
+let broken   = 0
 let which    = 0
 while which < 2
   let lo = -4
@@ -91,12 +100,17 @@ while which < 2
     alterparam amp = $&amp_src
     reset
     tran 20p 60n 30n
+    let t_last = time[length(time) - 1]
+    set end_text = "$&t_last"
     meas tran read_hi find v(det_hi) at=58n
     meas tran read_lo find v(det_lo) at=58n
     set hi_text = "$&read_hi"
     set lo_text = "$&read_lo"
     setplot const
     destroy all
+    if $end_text < 59.9e-9
+      let broken = 1
+    end
     let flag_hi = $hi_text
     let flag_lo = $lo_text
     let above = 0
@@ -132,11 +146,16 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* A transient that stopped early leaves the figures unprinted, so the row fails.
 let high_err = result[0]
 let low_err  = result[1]
-let window   = 4.8 + high_err - low_err
-echo "high_err_db = $&high_err"
-echo "low_err_db = $&low_err"
-echo "window_db = $&window"
+let window   = 20 * log10(vpk_high / vpk_low) + high_err - low_err
+if broken = 0
+  echo "high_err_db = $&high_err"
+  echo "low_err_db = $&low_err"
+  echo "window_db = $&window"
+else
+  echo "a transient stopped early, no figures"
+end
 .endc
 .end

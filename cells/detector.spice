@@ -5,11 +5,12 @@
 * ------------------------------------------------------------------------------
 * One path: buffer, squarer, load and averaging
 * ------------------------------------------------------------------------------
-* The sinks take about two thirds of each buffer side, so the loads carry only
-* the rest into the diode at x. The squarer gates then sit near its threshold
-* (the diode tracks it over corners) while the loads still give a gain near 3.
+* The sinks take about three quarters of each buffer side, so the loads carry
+* only the rest into the diode at x. The squarer gates then sit about 0.1 V
+* over threshold at tt (the diode tracks it over corners), while the loads
+* still give a gain near 3.
 .subckt detector_path vdd vss gp gn vsk vbp out
-* buffer tail, about 90 uA from the 2 uA/um mirror
+* buffer tail, 50 um on the 2 uA/um mirror
 Xtail  t   vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
 +      ad=7.25 as=8.7 pd=61.6 ps=71.6
 * input pair, short and narrow to keep the coupling ratio near 0.8
@@ -17,7 +18,7 @@ Xinp   op  gp  t   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinn   on  gn  t   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sinks, three times the local reference, about 30 uA each
+* sinks, three times the local reference
 Xsinkp op  vsk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsinkn on  vsk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
@@ -56,14 +57,14 @@ Xs5    ln   hn   vss sky130_fd_pr__res_high_po w=1 l=3.98
 Xs6    hn   vss  vss sky130_fd_pr__res_high_po w=1 l=75.99
 
 * sink reference
-* The sinks copy a PMOS branch of vbp rather than vbn, so the share of each
-* buffer side left for the loads stays a fixed ratio over corners.
+* The sinks copy a PMOS branch of vbp rather than vbn, because the two rails
+* of the bias move apart over corners and the loads carry only a difference.
 Xskp   vsk  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 +      ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xskn   vsk  vsk  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* main path coupling, 20 fF with 80 kohm to the centre tap (2.2 ns)
+* main path coupling, 20 fF with 87 kohm to the centre tap (2.2 ns at tt)
 Xcp    inp  gp   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xcn    inn  gn   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xbp    gp   cm   vss sky130_fd_pr__res_high_po w=0.35 l=86.2

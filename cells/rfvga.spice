@@ -13,9 +13,13 @@ Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
 +      fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vbn vcas vdd vss vga_core
 
 * power detector and comparators
+* vdet falls as the output power rises. The third comparator only loads the
+* references, so vdet, vrefh and vrefl each see two comparator inputs and the
+* same kickback.
 Xdet   vdd vss outp outn vref vbn vbp vdet vrefh vrefl detector
-Xcmphi vdd vss vdet vrefh clk vbn vbp det_hi comparator
-Xcmplo vdd vss vrefl vdet clk vbn vbp det_lo comparator
+Xcmphi vdd vss vrefh vdet  clk vbn vbp det_hi comparator
+Xcmplo vdd vss vdet  vrefl clk vbn vbp det_lo comparator
+Xcmpeq vdd vss vrefh vrefl clk vbn vbp det_eq comparator
 
 * estimated wire loads
 * tap routes 15 fF, output routes to the pins 20 fF, bias rails 50 fF

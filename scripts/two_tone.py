@@ -97,8 +97,8 @@ def coherent(path, time, period):
         raise ToneError(f"{path}: the time grid is not uniform")
 
     for count in (len(time) - 1, len(time)):
-        periods = count * step / period
-        if round(periods) >= 1 and abs(periods - round(periods)) < 1e-3:
+        periods = round(count * step / period)
+        if periods >= 1 and abs(count * step - periods * period) < 0.01 * step:
             return count
     raise ToneError(f"{path}: the window ({len(time) * step * 1e9:.4g} ns) is not a whole number "
                     f"of {period * 1e9:g} ns periods")

@@ -1,0 +1,137 @@
+* detector_swing.sp  detector swing and common-mode step recovery
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param f_rf   = 600meg
+.param amp    = 0
+.param v_high = 1.68
+.param v_low  = 1.35
+.param t_down = 60n
+.param t_up   = 140n
+.param t_edge = 1n
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+Vdd   vdd   0 {vdd}
+Vdig  vdig  0 {vdig}
+Vrefs vrefs 0 1.2
+Rref  vrefs vref 1k
+
+* The common mode falls by 0.33 V at t_down and returns at t_up, as at a
+* coarse step of the gain code.
+Vcm   cm    0 pwl(0 {v_high} {t_down} {v_high} {t_down + t_edge} {v_low}
++                 {t_up} {v_low} {t_up + t_edge} {v_high})
+Vsp   tonep cm sin(0 {amp/2} {f_rf}) ac 0.5
+Vsn   tonen cm sin(0 {-amp/2} {f_rf}) ac -0.5
+Rsp   tonep inp 300
+Rsn   tonen inn 300
+Cmp   inp   0 300f
+Cmn   inn   0 300f
+
+* 20 MHz clock after the kit inverter
+Vclk  clki 0 pulse(0 {vdig} 24.95n 100p 100p 24.9n 50n)
+Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+Xbias vdd 0 vbn vbp vbg vcas bias
+Xdet  vdd 0 inp inn vref vbn vbp vdet vrefh vrefl detector
+Xhi   vdd 0 vrefh vdet  clk vbn vbp det_hi comparator
+Xlo   vdd 0 vdet  vrefl clk vbn vbp det_lo comparator
+Xeq   vdd 0 vrefh vrefl clk vbn vbp det_eq comparator
+* logic inputs as loads, each through an estimated route
+* The route also keeps the transient from stalling at a clock edge, which it
+* did with the inverter gate right on the latch output.
+Rwhi  det_hi whi 200
+Cwhi  whi    0   5f
+Xlhi  whi    0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
+Rwlo  det_lo wlo 200
+Cwlo  wlo    0   5f
+Xllo  wlo    0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
+Rweq  det_eq weq 200
+Cweq  weq    0   5f
+Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save inp inn vdet
+
+* ------------------------------------------------------------------------------
+* Pin level per source volt at 600 MHz
+* ------------------------------------------------------------------------------
+ac lin 1 600meg 600meg
+let pin_gain = abs(v(inp) - v(inn))
+set gain_text = "$&pin_gain"
+setplot const
+let gain_pins = $gain_text
+destroy all
+
+* ------------------------------------------------------------------------------
+* Swing between zero input and the low threshold
+* ------------------------------------------------------------------------------
+* Every reading is the mean over one RF period, which holds two periods of the
+* squarer ripple.
+tran 20p 55n 40n
+let t_last = time[length(time) - 1]
+set idle_end = "$&t_last"
+meas tran idle_level avg v(vdet) from=45n to=46.6667n
+set idle_text = "$&idle_level"
+setplot const
+destroy all
+let idle = $idle_text
+
+let amp_low = 0.115 / gain_pins
+alterparam amp = $&amp_low
+reset
+tran 20p 220n 40n
+let t_last = time[length(time) - 1]
+set step_end = "$&t_last"
+meas tran low_level  avg v(vdet) from=45n  to=46.6667n
+meas tran fall_20ns  avg v(vdet) from=80n  to=81.6667n
+meas tran fall_final avg v(vdet) from=130n to=131.6667n
+meas tran rise_20ns  avg v(vdet) from=160n to=161.6667n
+meas tran rise_final avg v(vdet) from=210n to=211.6667n
+set low_text    = "$&low_level"
+set fall_text   = "$&fall_20ns"
+set fall_f_text = "$&fall_final"
+set rise_text   = "$&rise_20ns"
+set rise_f_text = "$&rise_final"
+setplot const
+destroy all
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* The output falls with power, so a reading in dB is the ratio of the drops
+* from the idle level.
+let swing      = 1000 * (idle - $low_text)
+let fall_error = 10 * log10((idle - $fall_text) / (idle - $fall_f_text))
+let rise_error = 10 * log10((idle - $rise_text) / (idle - $rise_f_text))
+let cm_error   = fall_error
+if abs(rise_error) > abs(fall_error)
+  let cm_error = rise_error
+end
+echo "fall error 20 ns after the step: $&fall_error dB"
+echo "rise error 20 ns after the step: $&rise_error dB"
+* A transient that stopped early leaves the figures unprinted.
+if $idle_end < 54.9e-9
+  echo "zero-input transient stopped early, no figures"
+else
+  if $step_end < 219.9e-9
+    echo "step transient stopped early, no figures"
+  else
+    echo "swing_low_mv = $&swing"
+    echo "cm_step_err_db = $&cm_error"
+  end
+end
+.endc
+.end
