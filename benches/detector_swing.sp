@@ -14,7 +14,7 @@
 .param v_high = 1.68
 .param v_low  = 1.35
 .param t_down = 60n
-.param t_up   = 140n
+.param t_up   = 210n
 .param t_edge = 1n
 
 * ------------------------------------------------------------------------------
@@ -79,7 +79,8 @@ destroy all
 * Swing between zero input and the low threshold
 * ------------------------------------------------------------------------------
 * Every reading is the mean over one RF period, which holds two periods of the
-* squarer ripple.
+* squarer ripple. Each final reading sits 100 ns after the one it is compared
+* with, so both see the same phase of the comparator clock and its kickback.
 tran 20p 55n 40n
 let t_last = time[length(time) - 1]
 set idle_end = "$&t_last"
@@ -92,19 +93,27 @@ let idle = $idle_text
 let amp_low = 0.115 / gain_pins
 alterparam amp = $&amp_low
 reset
-tran 20p 220n 40n
+tran 20p 340n 40n
 let t_last = time[length(time) - 1]
 set step_end = "$&t_last"
 meas tran low_level  avg v(vdet) from=45n  to=46.6667n
 meas tran fall_20ns  avg v(vdet) from=80n  to=81.6667n
-meas tran fall_final avg v(vdet) from=130n to=131.6667n
-meas tran rise_20ns  avg v(vdet) from=160n to=161.6667n
-meas tran rise_final avg v(vdet) from=210n to=211.6667n
-set low_text    = "$&low_level"
-set fall_text   = "$&fall_20ns"
-set fall_f_text = "$&fall_final"
-set rise_text   = "$&rise_20ns"
-set rise_f_text = "$&rise_final"
+meas tran fall_75ns  avg v(vdet) from=135n to=136.6667n
+meas tran fall_final avg v(vdet) from=180n to=181.6667n
+meas tran fall_end75 avg v(vdet) from=185n to=186.6667n
+meas tran rise_20ns  avg v(vdet) from=230n to=231.6667n
+meas tran rise_75ns  avg v(vdet) from=285n to=286.6667n
+meas tran rise_final avg v(vdet) from=330n to=331.6667n
+meas tran rise_end75 avg v(vdet) from=335n to=336.6667n
+set low_text     = "$&low_level"
+set fall_text    = "$&fall_20ns"
+set fall_75_text = "$&fall_75ns"
+set fall_f_text  = "$&fall_final"
+set fall_l_text  = "$&fall_end75"
+set rise_text    = "$&rise_20ns"
+set rise_75_text = "$&rise_75ns"
+set rise_f_text  = "$&rise_final"
+set rise_l_text  = "$&rise_end75"
 setplot const
 destroy all
 
@@ -120,17 +129,26 @@ let cm_error   = fall_error
 if abs(rise_error) > abs(fall_error)
   let cm_error = rise_error
 end
+let fall_late  = 10 * log10((idle - $fall_75_text) / (idle - $fall_l_text))
+let rise_late  = 10 * log10((idle - $rise_75_text) / (idle - $rise_l_text))
+let cm_late    = fall_late
+if abs(rise_late) > abs(fall_late)
+  let cm_late = rise_late
+end
 echo "fall error 20 ns after the step: $&fall_error dB"
 echo "rise error 20 ns after the step: $&rise_error dB"
+echo "fall error 75 ns after the step: $&fall_late dB"
+echo "rise error 75 ns after the step: $&rise_late dB"
 * A transient that stopped early leaves the figures unprinted.
 if $idle_end < 54.9e-9
   echo "zero-input transient stopped early, no figures"
 else
-  if $step_end < 219.9e-9
+  if $step_end < 339.9e-9
     echo "step transient stopped early, no figures"
   else
     echo "swing_low_mv = $&swing"
     echo "cm_step_err_db = $&cm_error"
+    echo "cm_step_err75_db = $&cm_late"
   end
 end
 .endc

@@ -71,12 +71,14 @@ Cln outn 0 300f
 .control
 set num_threads=1
 let gain = vector(32)
+let load = vector(32)
 let index = 0
 while index < 32
   alterparam code = $&index
   reset
   ac lin 1 600meg 600meg
   let gain[index] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let load[index] = imag(-i(Vsp) / v(inp)) / (2 * pi * 600e6)
   let index = index + 1
 end
 
@@ -100,6 +102,10 @@ while index < 32
 end
 echo "step_min_db = $&step_low"
 echo "step_max_db = $&step_high"
+
+* input load a side, largest over the codes
+let load_pf = 1e12 * vecmax(load)
+echo "input_load_pf = $&load_pf"
 .endc
 
 .end

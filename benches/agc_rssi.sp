@@ -1,0 +1,160 @@
+* agc_rssi.sp  closed loop with an RSSI trip point inside the window
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+.include cells/rfvga.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param f_rf     = 600meg
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+Vdd  vdd  0 {vdd}
+Vdig vdig 0 {vdig}
+Vref vrefs 0 1.2
+Rref vrefs vref 1k
+
+* 600 MHz tone, 50 ohm a side
+* The level is the differential peak of the source on amp, which the control
+* block sets from the maximum-code gain measured in the same run.
+Vamp  amp   0 0.04
+Bsp   tonep 0 V = 0.5 * v(amp) * sin(2 * pi * {f_rf} * time)
+Bsn   tonen 0 V = -0.5 * v(amp) * sin(2 * pi * {f_rf} * time)
+Rsp   tonep inp 50
+Rsn   tonen inn 50
+
+* 20 MHz clock, rising edges at 25 ns + n x 50 ns after the kit inverter
+Vclk clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
+Xck  clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
+
+* Reset falls at 1 ns rather than at zero, because the cosimulated logic sees
+* only an edge and would hold code 0 until the first clock. It is released
+* after two clocks. rssi1 comes from the detector model below.
+Vrst rst_n 0 pwl(0 {vdig} 1n {vdig} 1.1n 0 90n 0 90.1n {vdig})
+Vrs2 rssi2 0 0
+
+* ------------------------------------------------------------------------------
+* Downstream RSSI detector (behavioural)
+* ------------------------------------------------------------------------------
+* rectified output, two RC sections of 2.5 ns
+Brect rect 0 V = abs(v(outp) - v(outn))
+Rav1  rect avg1 1k
+Cav1  avg1 0    2.5p
+Rav2  avg1 avg  10k
+Cav2  avg  0    0.25p
+
+* The trip source holds the mean rectified voltage of a sine at the trip
+* level, set by the control block. The flag is decided at the falling clock
+* edge and held, as the detector comparators are.
+Vtrip trip 0 0.077
+Bover over 0 V = v(avg) - v(trip)
+Aover  [over] [d_over] rssi_slicer
+Aclkb  d_clk d_clkb rssi_inverter
+Ahold  d_over d_clkb NULL NULL d_rssi NULL rssi_flop
+Arssi  [d_rssi] [rssi1] to_analog
+
+.model rssi_slicer   adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
+.model rssi_inverter d_inverter rise_delay=10p fall_delay=10p
+.model rssi_flop     d_dff      clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
+
+* ------------------------------------------------------------------------------
+* Logic
+* ------------------------------------------------------------------------------
+Aflags [clk rst_n det_hi det_lo rssi1 rssi2] [d_clk d_rst_n d_hi d_lo d_rs1 d_rs2] to_digital
+Alogic [d_clk d_rst_n d_hi d_lo d_rs1 d_rs2]
++      [d_c4 d_c3 d_c2 d_c1 d_c0 d_cs3 d_cs2 d_cs1 d_cs0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1] agc
+Acode  [d_c4 d_c3 d_c2 d_c1 d_c0] [k4 k3 k2 k1 k0] to_analog
+Apins  [d_cs3 d_cs2 d_cs1 d_cs0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1]
++      [c3i c2i c1i c0i f7i f6i f5i f4i f3i f2i f1i] to_analog
+
+.model to_digital adc_bridge in_low={vdig/2} in_high={vdig/2} rise_delay=100p fall_delay=100p
+.model agc        d_cosim    simulation="$ROOT/build/cosim/agc_cosim.so" delay=300p
+.model to_analog  dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=100p t_fall=100p
+
+* code pins through kit buffers on vdig
+Xbc0 c0i 0 0 vdig vdig c0 sky130_fd_sc_hd__buf_2
+Xbc1 c1i 0 0 vdig vdig c1 sky130_fd_sc_hd__buf_2
+Xbc2 c2i 0 0 vdig vdig c2 sky130_fd_sc_hd__buf_2
+Xbc3 c3i 0 0 vdig vdig c3 sky130_fd_sc_hd__buf_2
+Xbf1 f1i 0 0 vdig vdig f1 sky130_fd_sc_hd__buf_2
+Xbf2 f2i 0 0 vdig vdig f2 sky130_fd_sc_hd__buf_2
+Xbf3 f3i 0 0 vdig vdig f3 sky130_fd_sc_hd__buf_2
+Xbf4 f4i 0 0 vdig vdig f4 sky130_fd_sc_hd__buf_2
+Xbf5 f5i 0 0 vdig vdig f5 sky130_fd_sc_hd__buf_2
+Xbf6 f6i 0 0 vdig vdig f6 sky130_fd_sc_hd__buf_2
+Xbf7 f7i 0 0 vdig vdig f7 sky130_fd_sc_hd__buf_2
+
+* code for the trace
+Bcode code 0 V = (16 * v(k4) + 8 * v(k3) + 4 * v(k2) + 2 * v(k1) + v(k0)) / {vdig}
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+Xdut vdd 0 inp inn outp outn c0 c1 c2 c3 f1 f2 f3 f4 f5 f6 f7 clk vref
++    det_hi det_lo rfvga
+
+* mixer load
+Clp outp 0 300f
+Cln outn 0 300f
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+
+* RSSI trip and code-31 output level
+let trip_dbm = -8.3
+let out_dbm = trip_dbm + 0.6
+let trip_volts = 2 / pi * sqrt(0.1 * 10^(trip_dbm / 10))
+alter Vtrip dc = $&trip_volts
+
+* maximum-code gain from the source
+* The level is set at the source, so the gain includes the 50 ohm divider.
+save v(outp) v(outn) v(tonep) v(tonen) v(code)
+tran 50p 200n 0 50p
+let out_diff = v(outp) - v(outn)
+let source_diff = v(tonep) - v(tonen)
+let out_level = -1
+let source_level = -1
+let code_pre = -1
+meas tran out_level rms out_diff from=150n to=200n
+meas tran source_level rms source_diff from=150n to=200n
+meas tran code_pre find v(code) at=195n
+if code_pre < 30.5
+  echo "error: the code left 31 before the gain was measured"
+  quit 1
+end
+if out_level <= 0
+  echo "error: no output level at code 31"
+  quit 1
+end
+if source_level <= 0
+  echo "error: no source level"
+  quit 1
+end
+let gain_max = 20 * log10(out_level / source_level)
+
+* The output at code 31 lies 0.6 dB above the RSSI trip, so one RSSI lowering
+* (code 30) puts it about 1 dB below the trip and below the low threshold,
+* where det_lo asks to raise the code again.
+let level_dbm = out_dbm - gain_max
+let level_volts = sqrt(0.1 * 10^(level_dbm / 10))
+echo "source_gain_c31_db = $&gain_max"
+echo "level_dbm = $&level_dbm"
+alter Vamp dc = $&level_volts
+
+delete all
+save v(code) v(det_hi) v(det_lo) v(rssi1)
+tran 50p 2.9u 0 50p
+set wr_singlescale
+wrdata code_trace.txt v(code)
+wrdata flag_trace.txt v(det_hi) v(det_lo) v(rssi1)
+.endc
+
+.end
