@@ -8,7 +8,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim test agc_step signoff clean
+.PHONY: all cosim test agc_step signoff plots clean
 
 all: cosim
 
@@ -40,6 +40,11 @@ agc_step: cosim
 
 signoff: cosim
 	signoff run signoff/rfvga.toml
+
+# README plots from the tt runs of the last whole sign-off
+plots:
+	$(PYTHON) scripts/plot_results.py build/signoff/rfvga/spec/gain_sweep/tt/run.log \
+		build/signoff/rfvga/spec/agc_step/tt/agc_trace.txt
 
 clean:
 	rm -rf build/cosim build/tests

@@ -48,8 +48,8 @@ The table lists every finding on the plan and where it stands.
      - Buffer, large-device squarer into a poly load and matched averaging
        in each of three paths, preamp ahead of each StrongARM, at least
        40 mV of swing.
-     - ``thresholds`` with 30 mismatch samples at three corners,
-       ``detector_swing`` design bench
+     - ``thresholds`` with 30 mismatch samples at three corners (missed,
+       pending), ``detector_swing`` (row ``detector_swing``)
    * - R3
      - A bench current through a poly ladder moves the thresholds with the
        sheet resistance, +2.7 dB at ss_cold.
@@ -71,7 +71,7 @@ The table lists every finding on the plan and where it stands.
      - Buffer tails reject the common mode, coupling of 3 ns or less, one
        held cycle after each coarse change in the logic, step level set
        from the gain measured in the same run.
-     - ``agc_step``, ``detector_swing``
+     - ``agc_step``, ``detector_swing`` (row ``detector_cm_step``)
    * - R6
      - A 4 us step bench cannot hold two settling periods of up to 40 cycles
        and the hunting count.
@@ -122,14 +122,14 @@ The table lists every finding on the plan and where it stands.
      - high
      - After a lowering caused by an RSSI flag the new code is a ceiling
        until a retry timer of 4096 clocks or reset releases it.
-     - ``tests/agc_ctrl_tb.sv``; whole-circuit case pending
+     - ``tests/agc_ctrl_tb.sv``, ``agc_rssi`` (row ``agc_rssi_cycle``)
    * - C2
      - Two carriers 5 MHz apart swing the detector across both thresholds
        every 200 ns, and the loop follows the envelope.
      - high
      - Twelve equal decisions in a row are needed before the first step of
        a move, then the code steps every clock.
-     - ``tests/agc_ctrl_tb.sv``; whole-circuit case pending
+     - ``tests/agc_ctrl_tb.sv``, ``agc_two_carrier`` (row ``agc_two_carrier``)
    * - C3
      - A step from -32 dBm settles at code 31 far below the window, which the
        bench scored as settled.

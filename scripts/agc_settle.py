@@ -37,12 +37,10 @@ from pathlib import Path
 
 import numpy as np
 
+from traces import TraceError, read_table
+
 CODE_MAX   = 31
 CODE_SLACK = 0.25
-
-
-class TraceError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -50,28 +48,7 @@ class TraceError(Exception):
 # ------------------------------------------------------------------------------
 def read_trace(path):
     """Return time, code, det_hi and det_lo as arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise TraceError(f"{path}: no such file")
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise TraceError(f"{path}:{number}: not a line of numbers: {line.strip()[:60]!r}") from None
-        if rows and len(values) != len(rows[0]):
-            raise TraceError(f"{path}:{number}: {len(values)} columns after {len(rows[0])}")
-        rows.append(values)
-
-    if len(rows) < 2:
-        raise TraceError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TraceError(f"{path}: a value is not finite")
-
+    data = read_table(path)
     if data.shape[1] == 4:
         time, code, det_hi, det_lo = data.T
     elif data.shape[1] == 6:

@@ -23,12 +23,10 @@ from pathlib import Path
 
 import numpy as np
 
+from traces import TraceError, read_table
+
 CODE_MAX   = 31
 CODE_SLACK = 0.25
-
-
-class TraceError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -36,28 +34,7 @@ class TraceError(Exception):
 # ------------------------------------------------------------------------------
 def read_trace(path):
     """Return time and code as arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise TraceError(f"{path}: no such file")
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        try:
-            values = [float(word) for word in text.split()]
-        except ValueError:
-            raise TraceError(f"{path}:{number}: not a line of numbers: {text[:60]!r}") from None
-        if len(values) != 2:
-            raise TraceError(f"{path}:{number}: {len(values)} columns, expected time and code")
-        rows.append(values)
-
-    if len(rows) < 2:
-        raise TraceError(f"{path}: fewer than two rows of data")
-    time, code = np.array(rows).T
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(code))):
-        raise TraceError(f"{path}: a value is not finite")
+    time, code = read_table(path, columns=2, comments=True).T
     if np.any(np.diff(time) < 0):
         raise TraceError(f"{path}: time goes backwards")
     return time, code

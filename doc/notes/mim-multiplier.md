@@ -10,4 +10,4 @@ The kit's `sky130_fd_pr__cap_mim_m3_1` takes `mult` only into its mismatch term.
 
 ## Fix
 
-Every array of units carries both `mult=N` and `m=N`. The instance multiplier scales the capacitance, and `mult` keeps the mismatch of N units. The sweep then gave 9.0 dB at code 31 and coarse steps of 12.8 dB with the bench bias of the time.
+Every array of units carries both `mult=N` and `m=N`. The instance multiplier scales the capacitance, and `mult` keeps the mismatch of N units. A plain ngspice sweep with the bench bias of the time then gave 9.0 dB at code 31 and coarse steps of 12.8 dB.
