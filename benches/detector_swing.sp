@@ -7,6 +7,13 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+* Gear integration, because at ff_hot the det_lo latch resolves an input held
+* at its own threshold and the trapezoidal run stopped on that edge.
+.option method=gear
+
+* ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
 .param f_rf   = 600meg

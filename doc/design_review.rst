@@ -168,3 +168,15 @@ The first cut met the faults below. Each is kept with its cause and fix in
    * - Code pins low at the operating point under d_cosim
      - Maximum-code gain taken from a short transient in reset
      - ``cosim-operating-point.md``
+   * - Plain ngspice runs give other bias currents than sign-off runs
+     - Figures taken only from ``signoff sim`` and ``signoff run``
+     - ``ngspice-compat-mode.md``
+   * - ``vdet`` falls as the power rises, so the first comparator order
+       inverted both flags and the loop ran the wrong way
+     - Comparator inputs swapped in ``rfvga``, a third comparator loads the
+       references equally
+     - ``agc_step`` at three corners
+   * - Detector thresholds spread far past +-2.5 dB under mismatch, because
+       each path's common-mode gain multiplies every device's offset
+     - Open after three attempts, and the rows stand on the pending list
+     - ``detector-mismatch.md``

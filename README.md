@@ -24,9 +24,36 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows. Each figure comes from the schematic with transistors, junction areas and estimated wire loads, and names its run. The `signoff` column gives the row's state in that run.
+The table below gives the figures of the specification's rows and of the project's own loop and detector rows. Every figure comes from the schematic with transistors, junction areas and estimated wire loads, none from a model or an extracted layout. All figures are from CI_RUN, except the two detector-swing rows, which come from `signoff sim` runs of the same commit at each corner. A missed row stands on the pending list with its reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.51 | 1.47 | 1.49 | met |
+| Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.79 | 1.79 | 1.85 | met |
+| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.47 to 1.90 | | | met |
+| Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 9.39 | 9.04 | 8.22 | met |
+| Highest noise figure at maximum code (dB) | at most 10 | 6.85 | 7.16 | 7.24 | met |
+| IIP3 at code 15 (dBm) | at least +5 | +29.5 | +28.6 | +30.1 | met |
+| IIP3 at code 31 (dBm), stretch | at least -8 | +3.6 | +2.9 | +3.8 | met |
+| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -7.15/+6.49 | -7.00/+6.78 | -9.44/+8.22 | missed, pending |
+| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -9.39/+9.91 | -9.08/+9.34 | -11.20/+11.51 | missed, pending |
+| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | -4.55 | -4.31 | -7.31 | missed, pending |
+| Settling after a 30 dB step (cycles) | at most 40 | 32 | 29 | 32 | met |
+| Code changes after settling | 0 | 0 | 0 | 0 | met |
+| Supply current at 1.8 V (mA) | at most 7 | 3.83 | | | met |
+| Bias settling after a 1 us and a 100 us ramp (us) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
+| Beta-multiplier loop gain peak (dB) | at most -2 | -5.29 | -5.48 | -5.12 | met |
+| Code changes with an RSSI trip inside the window | 0 | 0 | | | met |
+| Code changes with two carriers 5 MHz apart | 0 | 0 | | | met |
+| Detector swing at the low threshold (mV) | at least 40 | 86.6 | 48.4 | 50.8 | met |
+| Detector error 75 ns after a common-mode step (dB) | +-0.3 | -0.0005 | -0.0063 | +0.0009 | met |
+| Model against transistors, logic bench, reset test, flow | | | | | not built, pending |
+
+The gain against code and the closed-loop step, both from the tt runs of that CI run, are plotted below (`make plots`, from `scripts/plot_results.py`).
+
+![Gain and step against code at 600 MHz](doc/gain_sweep.png)
+
+![Gain code and detector flags through the 30 dB step](doc/agc_step.png)
 
 ## 2. Ports
 

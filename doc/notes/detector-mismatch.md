@@ -85,3 +85,37 @@ The swing bench now also prints `cm_step_err75_db`, the error 75 ns after the co
 | ff_hot | 49.20 | -0.31 | -0.0006 |
 
 The 20 ns error at ss_cold reads -4.00 dB where the earlier timing gave -3.61 dB, because its final reading now lies 120 ns after the step instead of 70 ns.
+
+## Third attempt
+
+The third attempt took the second attempt's common-mode-rejecting path and brought its nominal into line, in a scratch copy of the project. Replica pairs of a different geometry from the main pair first spread the high-threshold error by about 1.6 dB between corners. The undegenerated buffer then compressed at the high threshold by 15 % in amplitude at ss_cold against 8 % at tt and 5 % at ff_hot, which spread the bench errors over 2.2 dB. Two tails joined by 2 kohm of poly cut that compression to 1 to 2.5 %.
+
+The variant differs from the present cell as listed below.
+
+| Part | Third-attempt sizing |
+|---|---|
+| Buffer | NMOS pair 4/0.15 um on two 12/0.5 um tails from `vbn`, 2 kohm of poly between the sources, loads of about 11 kohm with a 40 kohm common-mode tap a side |
+| Squarer | 2/1 um pair on the buffer outputs, 4/1 um two-finger reference device on the tap, one 12/0.5 um tail, reference current through a PMOS 80/2 um mirror and subtracted at the output |
+| Output | about 36 kohm to a node near 0.85 `vdd` shared by the three paths, 4 x 4 um MIM for averaging |
+| Replica pairs | 16/0.6 um in four fingers, main pair kept at 4/0.15 um |
+| String | taps giving 66.9 mV (high) and 41.1 mV (low) across the replica inputs, centre tap at 1.03 V |
+
+The thresholds bench gave the nominal errors below with this variant, and the detector drew 0.51 mA at tt.
+
+| Corner | high_err_db | low_err_db | window_db | swing_low_mv | cm_step_err_db | cm_step_err75_db |
+|---|---|---|---|---|---|---|
+| tt | -0.344 | +0.219 | 4.24 | 82.2 | -0.039 | -0.001 |
+| ss_cold | +0.219 | -0.219 | 5.24 | 102.7 | +0.814 | +0.030 |
+| ff_hot | -0.094 | -0.031 | 4.74 | 50.6 | -0.138 | -0.003 |
+
+Thirty samples at tt gave the figures below.
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row |
+|---|---|---|---|---|---|
+| high_err_db | -0.229 | 0.718 | -2.384 | +1.926 | met |
+| low_err_db | -0.156 | 1.834 | -5.658 | +5.346 | missed |
+| window_db | 4.734 | 1.626 | -0.145 | 9.612 | missed |
+
+Made quiet one group at a time over 10 samples, the squarers alone leave 19 mV rms on a 68 mV low separation, the tails 8 mV and the resistors 5 mV. The squarer error comes from the threshold difference between the pair and its reference device. The pair cannot grow, because its gates load the 11 kohm buffer output at 600 MHz, and the reference must keep the pair's length to follow the same square law. A three-sigma error of 2.5 dB needs a total spread near 13 mV, so the rows stay out of reach within this architecture.
+
+The variant was not adopted in this cut. It meets the high-threshold row at tt, but its 20 ns common-mode error at ss_cold is 0.81 dB, its swing bench stopped at a clock edge with the replica junction areas written per finger, and it was not run in the closed loop. Removing the mismatch between paths, for example by sharing one squarer in time between the RF input and the reference taps, or by a trim, remains the open route. Either changes the architecture and needs its own review first.
