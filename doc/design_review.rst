@@ -108,8 +108,9 @@ The table lists every finding on the plan and where it stands.
        -13.85 dB.
      - high
      - Taps designed from the on cell's AC gate capacitance at 600 MHz
-       (0.19 pF a side), input load held under 0.55 pF.
-     - ``gain_sweep`` (24/23 step)
+       (0.19 pF a side), and the input load is 0.43 to 0.53 pF a side over
+       the three corners, under the 0.55 pF budget.
+     - ``gain_sweep`` (24/23 step and ``input_load_pf``)
    * - R12
      - The output DC level moves with the code.
      - low

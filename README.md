@@ -24,7 +24,7 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own loop and detector rows. Every figure comes from the schematic with transistors, junction areas and estimated wire loads, none from a model or an extracted layout. All figures are from CI_RUN, except the two detector-swing rows, which come from `signoff sim` runs of the same commit at each corner. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own loop and detector rows. Every figure comes from the schematic with transistors, junction areas and estimated wire loads, none from a model or an extracted layout. All figures are from the CI run of commit a85c03f (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), which ended `SIGNOFF OPEN` after 1171 s on 8 cores. A missed row stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
