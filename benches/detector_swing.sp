@@ -2,11 +2,6 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Include
-* ------------------------------------------------------------------------------
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
 * Gear integration, because at ff_hot the det_lo latch resolves an input held

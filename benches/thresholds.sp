@@ -2,11 +2,6 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Include
-* ------------------------------------------------------------------------------
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
 .param f_rf   = 600meg
