@@ -24,13 +24,13 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own loop and detector rows. Every figure comes from the schematic with transistors, junction areas and estimated wire loads, none from a model or an extracted layout. All figures are from the CI run of commit a85c03f (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), which ended `SIGNOFF OPEN` after 1171 s on 8 cores. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own loop and detector rows. Every figure comes from the schematic with transistors, junction areas and estimated wire loads, none from a model or an extracted layout. All figures are from the CI run of commit add7643 (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), which ended `SIGNOFF OPEN` after 1213 s on 8 cores. A missed row stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.51 | 1.47 | 1.49 | met |
 | Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.79 | 1.79 | 1.85 | met |
-| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.47 to 1.90 | | | met |
+| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.41 to 2.11 | | | met |
 | Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 9.39 | 9.04 | 8.22 | met |
 | Highest noise figure at maximum code (dB) | at most 10 | 6.85 | 7.16 | 7.24 | met |
 | IIP3 at code 15 (dBm) | at least +5 | +29.5 | +28.6 | +30.1 | met |
