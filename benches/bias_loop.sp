@@ -9,13 +9,13 @@ Vdd vdd 0 {vdd}
 * ==============================================================================
 * One Gm tail is on with its drain near 0.2 V. The three off tails sit in triode
 * at zero drain voltage, their largest gate load.
-.subckt next_stage vdd vss vbn vbp vbg vcas tail
+.subckt next_stage vdd vss vbn vbp vbg vcas vtail tail
 
 * Gm tails
-XMt0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
-XMt1 vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
-XMt2 vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
-XMt3 vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt0 tail vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt1 vss  vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt2 vss  vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt3 vss  vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
 
 * detector and comparator mirrors
 XMdn vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=20  L=0.5 nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
@@ -51,8 +51,10 @@ XCa   vcas vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * ==============================================================================
 * Its pref sets the DC level of the opened gate, so both copies sit at the same
 * operating point.
-Xref  vdd 0 vbn_r vbp_r vbg_r vcas_r bias
-Xldr  vdd 0 vbn_r vbp_r vbg_r vcas_r tail_r next_stage
+Vrefs vref_s 0 1.2
+Rref  vref_s vref 1k
+Xref  vdd 0 vbn_r vbp_r vbg_r vcas_r vref vtail_r bias
+Xldr  vdd 0 vbn_r vbp_r vbg_r vcas_r vtail_r tail_r next_stage
 Vmr   tail_r 0 0.2
 
 * ==============================================================================
@@ -60,8 +62,8 @@ Vmr   tail_r 0 0.2
 * ==============================================================================
 Eg    pmir_dc 0 xref.pref 0 1
 Vac   pmir pmir_dc dc 0 ac 1
-Xopen vdd 0 vbn vbp vbg vcas pref pmir bias_open
-Xld   vdd 0 vbn vbp vbg vcas tail next_stage
+Xopen vdd 0 vbn vbp vbg vcas vref vtail pref pmir ota ota bias_open
+Xld   vdd 0 vbn vbp vbg vcas vtail tail next_stage
 Vm    tail 0 0.2
 
 * pref keeps the gate of the mirror device it lost, with the drain at a copy

@@ -9,13 +9,13 @@ bias start-up from a supply ramp
 * ==============================================================================
 * One Gm tail is on with its drain near 0.2 V and carries the monitored current.
 * The three off tails sit in triode at zero drain voltage, their largest gate load.
-.subckt next_stage vdd vss vbn vbp vbg vcas tail
+.subckt next_stage vdd vss vbn vbp vbg vcas vtail tail
 
 * Gm tails
-XMt0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
-XMt1 vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
-XMt2 vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
-XMt3 vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt0 tail vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt1 vss  vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt2 vss  vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
+XMt3 vss  vtail vss vss sky130_fd_pr__nfet_01v8 W=660 L=0.5 nf=66 ad=95.7 as=98.6 pd=19.1 ps=39.7
 
 * detector and comparator mirrors
 XMdn vss  vbn vss vss sky130_fd_pr__nfet_01v8 W=20  L=0.5 nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
@@ -52,8 +52,10 @@ XCa   vcas vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * The nodeset puts this copy in its running state without help from the
 * start-up path, so a bias that never starts is judged against its real current.
 Vfix  vdd_f 0 {vdd}
-Xref  vdd_f 0 vbn_f vbp_f vbg_f vcas_f bias
-Xldf  vdd_f 0 vbn_f vbp_f vbg_f vcas_f tail_f next_stage
+Vreff vref_s 0 1.2
+Rreff vref_s vref_f 1k
+Xref  vdd_f 0 vbn_f vbp_f vbg_f vcas_f vref_f vtail_f bias
+Xldf  vdd_f 0 vbn_f vbp_f vbg_f vcas_f vtail_f tail_f next_stage
 Vmf   tail_f 0 0.2
 .nodeset v(xref.pref)={vdd-1.1} v(xref.x1.nref)=0.75
 
@@ -62,8 +64,13 @@ Vmf   tail_f 0 0.2
 * ==============================================================================
 Vramp vsrc 0 PWL(0 0 {ramp} {vdd})
 Rramp vsrc vdd_r 1
-Xdut  vdd_r 0 vbn vbp vbg vcas bias
-Xld   vdd_r 0 vbn vbp vbg vcas tail next_stage
+
+* The reference rises with the supply and is at 1.2 V when the ramp ends.
+Vrefr vref_s2 0 PWL(0 0 {ramp} 1.2)
+Rrefr vref_s2 vref_r 1k
+
+Xdut  vdd_r 0 vbn vbp vbg vcas vref_r vtail bias
+Xld   vdd_r 0 vbn vbp vbg vcas vtail tail next_stage
 Vm    tail 0 0.2
 
 .control

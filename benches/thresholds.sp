@@ -31,7 +31,7 @@ Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-Xbias vdd 0 vbn vbp vbg vcas bias
+Xbias vdd 0 vbn vbp vbg vcas vref vtail bias
 Xdet  vdd 0 inp inn vref vbn vbp vdet vrefh vrefl detector
 Xhi   vdd 0 vrefh vdet  clk vbn vbp det_hi comparator
 Xlo   vdd 0 vdet  vrefl clk vbn vbp det_lo comparator

@@ -1,13 +1,15 @@
 * ------------------------------------------------------------------------------
-* bias.spice  constant-gm beta-multiplier bias with start-up
+* bias.spice  beta-multiplier bias and vref tail reference
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
 * bias_open  the bias with the core mirror gate on a pin of its own
 * ==============================================================================
-* pmir is the gate of the PMOS device that feeds the core NMOS diode. Only the
-* loop-gain bench drives it apart from pref; the bias cell below ties the two.
-.subckt bias_open vdd vss vbn vbp vbg vcas pref pmir
+* pmir is the gate of the PMOS device that feeds the core NMOS diode, and pgate
+* the gate of the tail reference pass device that the amplifier output ota
+* drives. Only the loop-gain benches drive them apart; the bias cell below ties
+* them.
+.subckt bias_open vdd vss vbn vbp vbg vcas vref vtail pref pmir ota pgate
 
 * core
 * 20 uA a branch, NMOS at 5 uA/um and PMOS at 2 uA/um, the densities of the rails
@@ -50,39 +52,59 @@ XMn4 vbp  nref vss  vss sky130_fd_pr__nfet_01v8 W=4   L=0.5  nf=2  ad=0.58  as=1
 XMp4 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 W=10  L=0.5  nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
 XCbp vdd  vbp  sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
+* ==============================================================================
+* Tail reference
+* ==============================================================================
+* The Gm tails, vbg and vcas take their current from vref across a poly
+* resistor of the load's type, so the load drop holds over the resistor corner
+* and temperature. The constant-gm rails above stay with the detector and the
+* comparators.
+
+* set point, 0.4 V from vref, 4.8 uA of vref load
+XRv1 vref vset vss  sky130_fd_pr__res_high_po W=0.35 L=160
+XRv2 vset vss  vss  sky130_fd_pr__res_high_po W=0.35 L=80
+
+* error amplifier
+* PMOS pair at 10 uA from vbp, inputs near 0.4 V
+XMot otl  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 W=5   L=0.5        ad=1.45  as=1.45  pd=10.58  ps=10.58
+* 4/1 um pair for a few mV of offset against 0.4 V
+XMo1 oa   vfb  otl  vdd sky130_fd_pr__pfet_01v8 W=4   L=1          ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMo2 ota  vset otl  vdd sky130_fd_pr__pfet_01v8 W=4   L=1          ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMo3 oa   oa   vss  vss sky130_fd_pr__nfet_01v8 W=2   L=2          ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMo4 ota  oa   vss  vss sky130_fd_pr__nfet_01v8 W=2   L=2          ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* pass device and set resistor
+* 50 uA at 2 uA/um; every copy below shares its gate and finger
+XMps vfb  pgate vdd vdd sky130_fd_pr__pfet_01v8 W=25  L=0.5  nf=5  ad=4.35  as=4.35  pd=31.74  ps=31.74
+* 8 kohm, 0.4 V at 50 uA
+XRset vfb vss  vss  sky130_fd_pr__res_high_po W=1 L=24.7
+* dominant pole on the mirror gate, 8 MHz unity gain
+XCpg vdd  pgate sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* vtail
+* 50 uA into one 10 um finger like the Gm tail fingers, 5 uA/um
+XMpt vtail pgate vdd vdd sky130_fd_pr__pfet_01v8 W=25  L=0.5  nf=5  ad=4.35  as=4.35  pd=31.74  ps=31.74
+XMnt vtail vtail vss vss sky130_fd_pr__nfet_01v8 W=10  L=0.5        ad=2.9   as=2.9   pd=20.58  ps=20.58
+XCt  vtail vss  sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
 * vbg
 * 20 uA
-XMp5 vbg  pref vdd  vdd sky130_fd_pr__pfet_01v8 W=10  L=0.5  nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
+XMp5 vbg  pgate vdd vdd sky130_fd_pr__pfet_01v8 W=10  L=0.5  nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
 * replica of the Gm pair device at 10 uA/um
 XMn5 vbg  vbg  gsrc vss sky130_fd_pr__nfet_01v8 W=2   L=0.15       ad=0.58  as=0.58  pd=4.58   ps=4.58
-* about 16 kohm, 0.32 V at tt, which keeps the Gm tail drain near 0.2 V
-XRg  gsrc vss  vss  sky130_fd_pr__res_high_po W=1 L=49.4
+* 18.5 kohm, 0.37 V, which keeps the Gm tail drain near 0.25 V
+XRg  gsrc vss  vss  sky130_fd_pr__res_high_po W=1 L=57
 XCg  vbg  vss  sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* vcas replica
-* 30 uA, 20 uA for Mn6 and 10 uA for the level shift
-XMp7 vrep pref vdd  vdd  sky130_fd_pr__pfet_01v8 W=15  L=0.5  nf=3  ad=2.9   as=2.9   pd=21.16  ps=21.16
-* replica of a main device, one 2 um finger at 10 uA/um
-XMn6 vrep vrep csrc vss  sky130_fd_pr__nfet_01v8 W=2   L=0.3        ad=0.58  as=0.58  pd=4.58   ps=4.58
-* about 27 kohm, 0.5 V at tt, which leaves 0.15 V or more across the Gm pair
-XRc  csrc vss  vss  sky130_fd_pr__res_high_po W=1 L=82
-* level shift down by one follower Vgs, 2 uA/um like Mf
-XMg  gf   gf   vrep vrep sky130_fd_pr__pfet_01v8 W=5   L=0.2        ad=1.45  as=1.45  pd=10.58  ps=10.58
-* half of Mn1, 10 uA
-XMn7 gf   nref vss  vss  sky130_fd_pr__nfet_01v8 W=2   L=0.5        ad=0.58  as=0.58  pd=4.58   ps=4.58
-* holds the follower gate while vcas steps
-XCgf gf   vss  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-
 * vcas
-* The rail is a PMOS follower of the replica, so its impedance is 1/gm with no
-* resistor in series, and a code change settles to 5 mV within 20 ns. Mf and Mg are
-* 0.2 um long because at 0.15 um their drain-voltage difference moves vcas by
-* 60 mV, while at 0.25 um gf falls to 0.13 V at ss_cold and starves Mn7.
-* 200 uA, the recharge current after a code change
-XMp6 vcas pref vdd  vdd  sky130_fd_pr__pfet_01v8 W=100 L=0.5  nf=20 ad=14.5  as=15.95 pd=105.8  ps=116.38
-* follower at 2 uA/um in its own well
-XMf  vss  gf   vcas vcas sky130_fd_pr__pfet_01v8 W=100 L=0.2  nf=20 ad=14.5  as=15.95 pd=105.8  ps=116.38
-* 5.4 pF, a 0.8 pF gate step then droops vcas by about 130 mV
+* vcas sits a fixed drop below vdd, so the summing node follows the supply
+* down with the main devices' Vgs and the Gm pair keeps its drain room at low
+* supply. The drop is a poly ratio times vset.
+* 100 uA from vtail
+XMcs vcas vtail vss vss sky130_fd_pr__nfet_01v8 W=20  L=0.5  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16
+* 0.8 kohm, 80 mV
+XRd  vdd  vcas vss  sky130_fd_pr__res_high_po W=5.73 L=11.7
+* 5.4 pF, 4.3 ns with Rd after a code change
 XCv1 vcas vss  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCv2 vcas vss  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCv3 vcas vss  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -92,6 +114,6 @@ XCv3 vcas vss  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * ==============================================================================
 * bias
 * ==============================================================================
-.subckt bias vdd vss vbn vbp vbg vcas
-X1 vdd vss vbn vbp vbg vcas pref pref bias_open
+.subckt bias vdd vss vbn vbp vbg vcas vref vtail
+X1 vdd vss vbn vbp vbg vcas vref vtail pref pref ota ota bias_open
 .ends bias

@@ -5,12 +5,12 @@
 + fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 clk vref det_hi det_lo
 
 * bias
-Xbias vdd vss vbn vbp vbg vcas bias
+Xbias vdd vss vbn vbp vbg vcas vref vtail bias
 
 * signal path
 Xatten inp inn vbg g0p g0n g1p g1n g2p g2n g3p g3n vss atten
 Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
-+      fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vbn vcas vdd vss vga_core
++      fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vtail vcas vdd vss vga_core
 
 * power detector and comparators
 * vdet falls as the output power rises. The third comparator only loads the
@@ -34,6 +34,7 @@ Cw_g3n g3n vss 15f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_vbn vbn vss 50f
+Cw_vtail vtail vss 50f
 Cw_vcas vcas vss 50f
 
 .ends rfvga
