@@ -4,11 +4,12 @@
 
 PYTHON ?= python3
 
+PYDEPS    := build/pydeps
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim test agc_step signoff plots clean
+.PHONY: all cosim pydeps test agc_step signoff plots clean
 
 all: cosim
 
@@ -27,10 +28,22 @@ $(COSIM_LIB): $(LOGIC)
 	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no $@"; exit 1)
 
 # ------------------------------------------------------------------------------
+# Python packages of the tests and plots
+# ------------------------------------------------------------------------------
+# Installed into the build folder, so a fresh clone needs no packages in HOME.
+pydeps: $(PYDEPS)/.installed
+
+$(PYDEPS)/.installed: requirements.txt
+	rm -rf $(PYDEPS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
+		--target $(PYDEPS) -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: cosim
-	$(PYTHON) -m pytest -q tests
+test: cosim pydeps
+	PYTHONPATH=$(CURDIR)/$(PYDEPS) $(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
 # Closed-loop step at tt, and the whole sign-off
@@ -42,8 +55,8 @@ signoff: cosim
 	signoff run signoff/rfvga.toml
 
 # README plots from the tt runs of the last whole sign-off
-plots:
-	$(PYTHON) scripts/plot_results.py build/signoff/rfvga/spec/gain_sweep/tt/run.log \
+plots: pydeps
+	PYTHONPATH=$(CURDIR)/$(PYDEPS) $(PYTHON) scripts/plot_results.py build/signoff/rfvga/spec/gain_sweep/tt/run.log \
 		build/signoff/rfvga/spec/agc_step/tt/agc_trace.txt
 
 clean:
