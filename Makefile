@@ -9,7 +9,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim pydeps test agc_step signoff plots clean
+.PHONY: all cosim pydeps test agc_step signoff crossings plots clean
 
 all: cosim
 
@@ -53,6 +53,23 @@ agc_step: cosim
 
 signoff: cosim
 	signoff run signoff/rfvga.toml
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSS_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_lv,ff_hot_lv_rc_high
+CROSS_BENCHES := gain_sweep gain_band noise thresholds detector_swing \
+                 bias_startup bias_loop tail_loop
+
+# Device probes need the schematic, so headroom runs apart.
+crossings: cosim
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml headroom --schematic --samples 0 \
+		--corner $(CROSS_CORNERS) --out build/crossings/headroom \
+		| tee build/crossings/headroom.txt
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --samples 0 \
+		--corner $(CROSS_CORNERS) --out build/crossings/benches \
+		| tee build/crossings/benches.txt
 
 # README plots from the tt runs of the last whole sign-off
 plots: pydeps
