@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 PYTHON ?= python3
+SHELL  := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 
 PYDEPS    := build/pydeps
 COSIM_DIR := build/cosim
