@@ -13,8 +13,9 @@ The plan of gist-rfvga was reviewed before the first netlist by readers who
 had no part in it. Each finding below names a case that fails on the plan,
 its severity, the change made, and the bench or test that covers it. A second
 set of cases (C1 to C4) came from a later reading of the plan and the
-specification. Faults found while the first cut was built are listed in
-section 3, and each has a note in ``doc/notes``.
+specification. The auto-zeroed detector and the ss_hot corner were reviewed
+in the same way (section 3, R13 to R18). Faults found while building are
+listed in section 4, and each has a note in ``doc/notes``.
 
 Severity is *high* where a limit of the specification fails, *medium* where a
 figure loses its margin or a bench cannot judge its row, and *low* where only
@@ -147,7 +148,72 @@ The table lists every finding on the plan and where it stands.
        corner, and a ramp that ends outside it prints a failing time.
      - ``bias_startup``, ``tests/test_bias_settle.py``, start-up fault
 
-3. Faults found while building
+3. Review of the auto-zeroed detector and the ss_hot corner
+============================================================
+
+The first cut missed the threshold rows under mismatch after three recorded
+attempts, and lost its gain at ss, 1.62 V and 85 C with the low-resistance
+passives. The change to an auto-zeroed comparison was read by a reviewer who
+had no part in it, working from the first cut's netlists and recorded figures
+without running the circuit. R18 came from a corner probe outside the planned
+corners. The table lists each finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The zero removes quiescent terms only, so a replica buffer offset of
+       12 mV on the 58 mV low tap still gives 1.85 dB sigma.
+     - high
+     - Replica paths take a larger tap through a lower gain set by poly
+       ratios, with larger DC-only input devices.
+     - ``thresholds`` with 30 samples at every corner
+   * - R14
+     - A 0.19 pF preamp input needs a 0.8 pF sampling capacitor, the
+       detector node then settles in 32 to 37 ns, and the reading leads the
+       power by up to 1.26 dB, so settling takes 44 cycles.
+     - high
+     - Small preamp pair, sampling capacitor near 80 fF, detector time
+       constant between 3.7 and 5 ns.
+     - ``agc_step`` at every corner, ``detector_swing``
+   * - R15
+     - Squarers near threshold turn the quiescent spread between paths into
+       a gain spread of 0.3 to 0.55 dB sigma that the zero leaves in place.
+     - high
+     - Squarers in strong inversion.
+     - ``thresholds`` at ff_hot
+   * - R16
+     - The preamp offset is outside the zero and costs 0.28 to 0.5 dB sigma
+       at the low threshold.
+     - medium
+     - A second capacitor pair between the preamp and the StrongARM, reset
+       in the zero phase, and the swing stated at the preamp gates.
+     - ``detector_swing``, ``thresholds``
+   * - R17
+     - The detector benches solve their operating point in the measure
+       phase, so the zero stores the taps and every sample reads the
+       bracket edge.
+     - medium
+     - Every detector bench starts with one zero half period and reads in
+       the measure phase.
+     - ``thresholds``, ``detector_swing``
+   * - R18
+     - At ss, 1.62 V, 85 C and low passives the constant-gm tail raises the
+       load drop 1.4 times and the fixed ``vcas`` leaves the Gm pair in
+       triode, so the maximum-code gain falls to 0.8 dB.
+     - high
+     - Gain-path currents from ``vref`` across a poly resistor, so the load
+       drop is a resistor ratio, ``vcas`` a fixed 80 mV below ``vdd``, and
+       the new tail loop has its own stability row.
+     - every bench at ss_hot, ``tail_loop``, ``make crossings``
+
+4. Faults found while building
 ==============================
 
 The first cut met the faults below. Each is kept with its cause and fix in
@@ -179,5 +245,9 @@ The first cut met the faults below. Each is kept with its cause and fix in
      - ``agc_step`` at three corners
    * - Detector thresholds spread far past +-2.5 dB under mismatch, because
        each path's common-mode gain multiplies every device's offset
-     - Open after three attempts, and the rows stand on the pending list
+     - Three attempts of the direct comparison, then the auto-zeroed
+       detector (R13 to R17)
      - ``detector-mismatch.md``
+   * - Maximum-code gain of 0.8 dB at ss_hot, the Gm pair in triode
+     - Tail reference from ``vref``, ``vcas`` a fixed drop below ``vdd``
+     - ``headroom-ss-hot.md``
