@@ -8,7 +8,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim test agc_step signoff plots clean
+.PHONY: all cosim test agc_step signoff plots clean layout layout_png
 
 all: cosim
 
@@ -25,6 +25,23 @@ $(COSIM_LIB): $(LOGIC)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module agc_cosim $(addprefix $(CURDIR)/,$(LOGIC)) \
 		> vlnggen.log 2>&1 < /dev/null || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no $@"; exit 1)
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/vga_core.gds
+
+layout: $(LAYOUT_GDS)
+
+# Magic stays at its prompt after a script error, so stdin is closed and the
+# GDS is removed first and checked afterwards.
+$(LAYOUT_GDS): layout/vga_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_core.tcl \
+		> build/layout/magic.log 2>&1 < /dev/null || (tail -20 build/layout/magic.log; exit 1)
+	@test -f $@ || (tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -10,11 +10,6 @@ Xgm1 g1p g1n sp sn c2 vbn vss gm_cell
 Xgm2 g2p g2n sp sn c1 vbn vss gm_cell
 Xgm3 g3p g3n sp sn c0 vbn vss gm_cell
 
-* estimated wire loads
-* summing nodes run past all four cells, 40 fF a side
-Cw_sp sp vss 40f
-Cw_sn sn vss 40f
-
 * fine steps and loads
 Xsplit sp sn outp outn f1 f2 f3 f4 f5 f6 f7 vcas vdd vss split_array
 
