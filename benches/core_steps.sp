@@ -7,6 +7,12 @@
 .param fine = 7
 
 * ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+* The bias cell is bench equipment here, so it is included and not listed.
+.include cells/bias.spice
+
+* ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 Vdd  vdd  0 {vdd}

@@ -169,21 +169,22 @@ load gm_cell
 # ------------------------------------------------------------------------------
 # Trunks run on m3 in a lane at each side, each lane position one net.
 set gm_width  44.0
-set gm_height 57.6
+set gm_height 59.1
 set middle    22.0
 array set lane {gp 1.0 vbn 1.8 tail 2.6 srcp 3.4 dp 4.2 sn 5.0}
 array set lane [list gn  [expr {$gm_width - 1.0}] vss  [expr {$gm_width - 1.8}] \
                      ntail [expr {$gm_width - 2.6}] srcn [expr {$gm_width - 3.4}] \
                      dn  [expr {$gm_width - 4.2}] sp   [expr {$gm_width - 5.0}]]
 
-# row centres, bottom to top
+# row centres, bottom to top, and the tap strips between the rows
 set y_tail_b  6.7
-set y_tail_a  18.6
-set y_switch  28.0
-set y_res_b   34.3
-set y_res_a   40.0
-set y_pair    46.3
-set y_cascode 53.2
+set y_tail_a  19.1
+set y_switch  29.0
+set y_res_b   35.76
+set y_res_a   41.42
+set y_pair    47.9
+set y_cascode 55.0
+set tap_rows  {12.9 25.3 32.7 44.5 51.44}
 
 # ------------------------------------------------------------------------------
 # Tail mirror and enable switch
@@ -288,6 +289,9 @@ vwire m3 $lane(sp)    [expr {$y_cascode + 1.2}] $gm_height
 vwire m3 $middle 0.0 [get M3 top]
 
 ring 0.5 0.4 [expr {$gm_width - 0.5}] [expr {$gm_height - 0.4}]
+foreach y $tap_rows {
+    ptap 0.5 $y [expr {$gm_width - 0.5}] $y
+}
 foreach y [list 0.4 [expr {$gm_height - 0.4}]] {
     via1 [expr {$lane(vss) - 0.35}] $y
     via2 $lane(vss) $y
