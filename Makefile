@@ -43,6 +43,10 @@ $(LAYOUT_GDS): layout/vga_core.tcl
 		> build/layout/magic.log 2>&1 < /dev/null || (tail -20 build/layout/magic.log; exit 1)
 	@test -f $@ || (tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1)
 
+# README picture of the drawn core, committed
+layout_png: $(LAYOUT_GDS)
+	klayout -zz -r layout/vga_core_png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/layout_vga_core.png
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
