@@ -130,19 +130,51 @@ proc get {name key} {
 
 # Gate bar over the top contacts. Below 0.26 um the generator alternates the
 # contacts top and bottom, so those devices get a closed m1 ring instead.
-proc gate_bar {name {x_from {}} {x_to {}}} {
-    set left  [get $name left]
-    set right [get $name right]
-    if {$x_from ne ""} { set left  [expr {min($left, $x_from)}] }
-    if {$x_to ne ""}   { set right [expr {max($right, $x_to)}] }
-    hwire m1 [get $name top] $left $right 0.23
+proc gate_bar {name} {
+    set columns [get $name columns]
     if {[get $name l] < 0.26 && [get $name nf] > 1} {
+        set left  [expr {[lindex $columns 0] - 0.55}]
+        set right [expr {[lindex $columns end] + 0.55}]
+        hwire m1 [get $name top] $left $right 0.23
         hwire m1 [get $name bottom] $left $right 0.23
-        set inner_left  [expr {[lindex [get $name columns] 0] - 0.55}]
-        set inner_right [expr {[lindex [get $name columns] end] + 0.55}]
-        rect m1 $inner_left [get $name bottom] [expr {$inner_left + 0.25}] [get $name top]
-        rect m1 [expr {$inner_right - 0.25}] [get $name bottom] $inner_right [get $name top]
+        rect m1 $left [get $name bottom] [expr {$left + 0.25}] [get $name top]
+        rect m1 [expr {$right - 0.25}] [get $name bottom] $right [get $name top]
+    } else {
+        set inset [expr {([lindex $columns 1] - [lindex $columns 0]) / 2.0 - 0.23}]
+        hwire m1 [get $name top] [expr {[lindex $columns 0] + $inset}] \
+            [expr {[lindex $columns end] - $inset}] 0.23
     }
+}
+
+# Gate out on m2 from the end finger nearest the trunk. The via is raised
+# 50 nm so that its m1 pad clears the drain and source columns below the bar.
+proc gate_route {name x_trunk} {
+    set columns [get $name columns]
+    set half_pitch [expr {([lindex $columns 1] - [lindex $columns 0]) / 2.0}]
+    if {$x_trunk < [get $name cx]} {
+        set x [expr {[lindex $columns 0] + $half_pitch}]
+    } else {
+        set x [expr {[lindex $columns end] - $half_pitch}]
+    }
+    set y [expr {[get $name top] + 0.05}]
+    via1 $x $y
+    hwire m2 $y $x $x_trunk
+    via2 $x_trunk $y
+}
+
+# Shorted dummy at distance offset from the end column, tied down to the tap
+# strip at tap_y
+proc dummy {name end offset tap_y} {
+    set columns [get $name columns]
+    set x [expr {$end eq "left" ? [lindex $columns 0] - $offset : [lindex $columns end] + $offset}]
+    set y [get $name cy]
+    set w [get $name w]
+    set l [get $name l]
+    mos ${name}_$end nfet $x $y $w $l 1
+    set half_width [expr {$l / 2.0 + 0.145 + 0.16}]
+    set half_height [expr {$w / 2.0 + 0.39}]
+    rect m1 [expr {$x - $half_width}] [expr {min($y - $half_height, $tap_y)}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
 # m2 track across the device at offset dy, with a via on every even (drain)
@@ -192,8 +224,8 @@ set tap_rows  {12.9 25.3 32.7 44.5 51.44}
 # The 66 tail fingers are drawn as two rows of 33.
 foreach {name y} [list Mta $y_tail_a Mtb $y_tail_b] {
     mos $name nfet $middle $y 10 0.5 33
-    gate_bar $name $lane(vbn)
-    stack12 $lane(vbn) [get $name top] 0.35
+    gate_bar $name
+    gate_route $name $lane(vbn)
     strap $name 0  2.0 $lane(ntail) 0.8
     strap $name 1 -2.0 $lane(vss) 0.8
     via2 $lane(ntail) [expr {$y + 2.0}]
@@ -202,8 +234,7 @@ foreach {name y} [list Mta $y_tail_a Mtb $y_tail_b] {
 
 mos Men nfet $middle $y_switch 5 0.15 20
 gate_bar Men
-# raised off the drain and source columns below the bar
-stack12 $middle [expr {[get Men top] + 0.05}] -0.35
+gate_route Men $middle
 strap Men 0  1.2 $lane(tail)
 strap Men 1 -1.2 $lane(ntail)
 via2 $lane(tail) [expr {$y_switch + 1.2}]
@@ -244,10 +275,10 @@ set x_right [expr {$middle + 8.0}]
 
 mos M1 nfet $x_left  $y_pair 5 0.15 30
 mos M2 nfet $x_right $y_pair 5 0.15 30
-gate_bar M1 $lane(gp)
-gate_bar M2 {} $lane(gn)
-stack12 $lane(gp) [get M1 top] 0.35
-stack12 $lane(gn) [get M2 top] -0.35
+gate_bar M1
+gate_bar M2
+gate_route M1 $lane(gp)
+gate_route M2 $lane(gn)
 strap M1 0  1.2 $lane(dp)
 strap M1 1 -1.2 $lane(srcp)
 strap M2 0  1.2 $lane(dn)
@@ -259,8 +290,10 @@ via2 $lane(srcn) [expr {$y_pair - 1.2}]
 
 mos M3 nfet $x_left  $y_cascode 5 0.15 12
 mos M4 nfet $x_right $y_cascode 5 0.15 12
-gate_bar M3 {} $middle
-gate_bar M4 $middle
+gate_bar M3
+gate_bar M4
+gate_route M3 $middle
+gate_route M4 $middle
 strap M3 0  1.2 $lane(sn)
 strap M3 1 -1.2 $lane(dp)
 strap M4 0  1.2 $lane(sp)
@@ -269,14 +302,25 @@ via2 $lane(sn) [expr {$y_cascode + 1.2}]
 via2 $lane(dp) [expr {$y_cascode - 1.2}]
 via2 $lane(sp) [expr {$y_cascode + 1.2}]
 via2 $lane(dn) [expr {$y_cascode - 1.2}]
-stack12 $middle [get M3 top] -0.35
+
+# ------------------------------------------------------------------------------
+# Dummies
+# ------------------------------------------------------------------------------
+# Each row ends in a shorted dummy of its own size, outside the gate ring.
+# The pair rows meet in the middle, so only their outer ends get one.
+foreach {name ends tap_y} [list Mtb {left right} 0.4 Mta {left right} 12.9 \
+                               Men {left right} 25.3 M1 left 44.5 M2 right 44.5 \
+                               M3 {left right} 51.44 M4 {left right} 51.44] {
+    set offset [expr {[get $name l] < 0.26 ? 1.3 : 1.0}]
+    foreach end $ends { dummy $name $end $offset $tap_y }
+}
 
 # ------------------------------------------------------------------------------
 # Trunks and guard ring
 # ------------------------------------------------------------------------------
-vwire m3 $lane(gp)    0.0 [get M1 top]
-vwire m3 $lane(gn)    0.0 [get M2 top]
-vwire m3 $lane(vbn)   0.0 [get Mta top]
+vwire m3 $lane(gp)    0.0 [expr {[get M1 top] + 0.05}]
+vwire m3 $lane(gn)    0.0 [expr {[get M2 top] + 0.05}]
+vwire m3 $lane(vbn)   0.0 [expr {[get Mta top] + 0.05}]
 vwire m3 $lane(vss)   0.0 $gm_height
 vwire m3 $lane(ntail) [expr {$y_tail_b + 2.0}] [expr {$y_switch - 1.2}]
 vwire m3 $lane(tail)  [expr {$y_switch + 1.2}] [expr {$y_res_a - 1.25}]
@@ -286,7 +330,7 @@ vwire m3 $lane(dp)    [expr {$y_pair + 1.2}] [expr {$y_cascode - 1.2}]
 vwire m3 $lane(dn)    [expr {$y_pair + 1.2}] [expr {$y_cascode - 1.2}]
 vwire m3 $lane(sn)    [expr {$y_cascode + 1.2}] $gm_height
 vwire m3 $lane(sp)    [expr {$y_cascode + 1.2}] $gm_height
-vwire m3 $middle 0.0 [get M3 top]
+vwire m3 $middle 0.0 [expr {[get M3 top] + 0.05}]
 
 ring 0.5 0.4 [expr {$gm_width - 0.5}] [expr {$gm_height - 0.4}]
 foreach y $tap_rows {
