@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
 # vga_core.tcl  drawn VGA core from the kit device generators
 # ------------------------------------------------------------------------------
-# Run from the project root; the GDS and the Magic views go to build/layout.
 
+# paths from the project root
 set out_dir build/layout
 file mkdir $out_dir
 cd $out_dir
@@ -33,7 +33,7 @@ proc vwire {layer x y0 y1 {width 0.4}} {
         [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
-# via1 with its metal pads, height for tall cuts on wide columns
+# via1 with its metal pads, taller on wide columns
 proc via1 {x y {height 0.26}} {
     set half [expr {$height / 2.0}]
     rect m1 [expr {$x - 0.16}] [expr {$y - $half - 0.03}] [expr {$x + 0.16}] [expr {$y + $half + 0.03}]
@@ -104,7 +104,7 @@ proc place {name type x y args} {
     return [list [expr {($llx + $width / 2.0) * 0.005}] [expr {($lly + $height / 2.0) * 0.005}]]
 }
 
-# nfet or pfet; the generator puts column 0 (a drain) on the left
+# nfet or pfet, with column 0 (a drain) on the left as the generator draws it
 proc mos {name type x y w l nf} {
     global dev
     set centre [place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf $nf guard 0]
@@ -118,7 +118,6 @@ proc mos {name type x y w l nf} {
         lappend columns [expr {$cx + ($k - $nf / 2.0) * $pitch}]
     }
     set dev($name) [dict create cx $cx cy $cy w $w l $l nf $nf columns $columns \
-        left [expr {[lindex $columns 0] - 0.55}] right [expr {[lindex $columns end] + 0.55}] \
         top [expr {$cy + $w / 2.0 + 0.275}] bottom [expr {$cy - $w / 2.0 - 0.275}]]
     return $dev($name)
 }
@@ -216,7 +215,12 @@ set y_res_b   35.76
 set y_res_a   41.42
 set y_pair    47.9
 set y_cascode 55.0
-set tap_rows  {12.9 25.3 32.7 44.5 51.44}
+set tap_ring  0.4
+set tap_tail  12.9
+set tap_res   25.3
+set tap_mid   32.7
+set tap_pair  44.5
+set tap_top   51.44
 
 # ------------------------------------------------------------------------------
 # Tail mirror and enable switch
@@ -252,10 +256,8 @@ foreach {row y order} [list a $y_res_a {p n p n p} b $y_res_b {n p n p n}] {
         place R${row}$k sky130_fd_pr__res_high_po_5p73 $x $y w 5.73 l 0.5 guard 0
         set dy [expr {$side eq "p" ? 0.75 : 1.75}]
         set via_y [expr {$y + $dy}]
-        box values [um [expr {$x - 2.4}]] [um [expr {$via_y - 0.13}]] [um [expr {$x + 2.4}]] [um [expr {$via_y + 0.13}]]
-        paint via1
-        box values [um [expr {$x - 2.4}]] [um [expr {$y - 1.38}]] [um [expr {$x + 2.4}]] [um [expr {$y - 1.12}]]
-        paint via1
+        rect via1 [expr {$x - 2.4}] [expr {$via_y - 0.13}] [expr {$x + 2.4}] [expr {$via_y + 0.13}]
+        rect via1 [expr {$x - 2.4}] [expr {$y - 1.38}] [expr {$x + 2.4}] [expr {$y - 1.12}]
     }
     set x0 [expr {$middle - 2 * $strip_pitch - 2.9}]
     set x1 [expr {$middle + 2 * $strip_pitch + 2.9}]
@@ -308,9 +310,9 @@ via2 $lane(dn) [expr {$y_cascode - 1.2}]
 # ------------------------------------------------------------------------------
 # Each row ends in a shorted dummy of its own size, outside the gate ring.
 # The pair rows meet in the middle, so only their outer ends get one.
-foreach {name ends tap_y} [list Mtb {left right} 0.4 Mta {left right} 12.9 \
-                               Men {left right} 25.3 M1 left 44.5 M2 right 44.5 \
-                               M3 {left right} 51.44 M4 {left right} 51.44] {
+foreach {name ends tap_y} [list Mtb {left right} $tap_ring Mta {left right} $tap_tail \
+                               Men {left right} $tap_res M1 left $tap_pair M2 right $tap_pair \
+                               M3 {left right} $tap_top M4 {left right} $tap_top] {
     set offset [expr {[get $name l] < 0.26 ? 1.3 : 1.0}]
     foreach end $ends { dummy $name $end $offset $tap_y }
 }
@@ -332,11 +334,11 @@ vwire m3 $lane(sn)    [expr {$y_cascode + 1.2}] $gm_height
 vwire m3 $lane(sp)    [expr {$y_cascode + 1.2}] $gm_height
 vwire m3 $middle 0.0 [expr {[get M3 top] + 0.05}]
 
-ring 0.5 0.4 [expr {$gm_width - 0.5}] [expr {$gm_height - 0.4}]
-foreach y $tap_rows {
+ring 0.5 $tap_ring [expr {$gm_width - 0.5}] [expr {$gm_height - 0.4}]
+foreach y [list $tap_tail $tap_res $tap_mid $tap_pair $tap_top] {
     ptap 0.5 $y [expr {$gm_width - 0.5}] $y
 }
-foreach y [list 0.4 [expr {$gm_height - 0.4}]] {
+foreach y [list $tap_ring [expr {$gm_height - 0.4}]] {
     via1 [expr {$lane(vss) - 0.35}] $y
     via2 $lane(vss) $y
     hwire m2 $y [expr {$lane(vss) - 0.35}] $lane(vss) 0.38
@@ -383,14 +385,15 @@ set row_pitch  8.8
 set row_base   3.0
 set x_slot0    6.2
 set axis       47.0
-set ring_p     {3.6 1.0 32.6}
+set ring_left  3.6
+set ring_right 32.6
 set track_base 2.0
 set track_step 0.6
 
-# outer trunks, p side; the n side mirrors them
+# outer trunks of the p side, mirrored on the n side
 array set outer {vdd 1.0 out 1.8 src 2.6}
 
-# driver columns, one inverter each; the output trunk is 0.22 left of centre
+# one inverter a driver column, its output trunk 0.22 left of the centre
 set driver_x0 36.2
 set driver_pitch 1.8
 set vcas_x 34.4
@@ -434,7 +437,7 @@ for {set r 0} {$r < 6} {incr r} {
             # dummies close the row, every terminal on the ring
             if {$c < 0 || $c > 20} {
                 rect m1 [expr {$x - 0.44}] [expr {$y - 1.39}] [expr {$x + 0.44}] [expr {$y + 1.39}]
-                set ring_x [expr {$c < 0 ? [lindex $ring_p 0] : [lindex $ring_p 2]}]
+                set ring_x [expr {$c < 0 ? $ring_left : $ring_right}]
                 if {$side eq "n"} { set ring_x [mirror $ring_x] }
                 hwire m1 $y $x $ring_x 0.6
                 continue
@@ -491,21 +494,22 @@ for {set r 0} {$r < 6} {incr r} {
 set ring_bottom 1.0
 set ring_top [expr {$top_row_y + 7.6}]
 foreach side {p n} {
-    set x0 [lindex $ring_p 0]
-    set x1 [lindex $ring_p 2]
+    set x0 $ring_left
+    set x1 $ring_right
     if {$side eq "n"} {
-        set x0 [mirror [lindex $ring_p 2]]
-        set x1 [mirror [lindex $ring_p 0]]
+        set x0 [mirror $ring_right]
+        set x1 [mirror $ring_left]
     }
     ring $x0 $ring_bottom $x1 $ring_top
 }
 # join the rings under the trunk zone
-ptap [lindex $ring_p 2] $ring_bottom [mirror [lindex $ring_p 2]] $ring_bottom
+ptap $ring_right $ring_bottom [mirror $ring_right] $ring_bottom
 
 # ------------------------------------------------------------------------------
 # Gate drivers
 # ------------------------------------------------------------------------------
-# Two inverters a bit on the vcas rail: Ia gives gbK from fK, Ib gives gaK.
+# Two inverters for each fine bit on the vcas rail. Ia gives gbK from fK and
+# Ib gives gaK from gbK.
 set y_nmos [expr {$ring_top + 2.6}]
 set y_pmos [expr {$y_nmos + 3.2}]
 set y_ntap [expr {$y_pmos + 2.0}]
@@ -515,8 +519,8 @@ set x_last [expr {$driver_x0 + 13 * $driver_pitch}]
 
 rect nwell [expr {$vcas_x - 0.6}] [expr {$y_pmos - 1.6}] [expr {$x_last + 1.2}] [expr {$y_ntap + 0.6}]
 ntap [expr {$vcas_x}] $y_ntap [expr {$x_last + 0.6}] $y_ntap
-ptap [lindex $ring_p 2] $y_ptap [expr {$x_last + 0.6}] $y_ptap
-ptap [lindex $ring_p 2] $ring_top [lindex $ring_p 2] $y_ptap 0.3
+ptap $ring_right $y_ptap [expr {$x_last + 0.6}] $y_ptap
+ptap $ring_right $ring_top $ring_right $y_ptap 0.3
 
 for {set i 0} {$i < 14} {incr i} {
     set k [expr {$i / 2 + 1}]
@@ -569,8 +573,7 @@ foreach side {p n} {
     place RL$side sky130_fd_pr__res_high_po_5p73 $x $y_load w 5.73 l 5.06 guard 0
     foreach {net dy} {out -3.4 vdd 3.4} {
         set y [expr {$y_load + $dy}]
-        box values [um [expr {$x - 2.4}]] [um [expr {$y - 0.13}]] [um [expr {$x + 2.4}]] [um [expr {$y + 0.13}]]
-        paint via1
+        rect via1 [expr {$x - 2.4}] [expr {$y - 0.13}] [expr {$x + 2.4}] [expr {$y + 0.13}]
         set trunk_x [expr {$side eq "p" ? $outer($net) : [mirror $outer($net)]}]
         hwire m2 $y $trunk_x [expr {$side eq "p" ? $x + 2.5 : $x - 2.5}]
         via2 $trunk_x $y
@@ -578,7 +581,7 @@ foreach side {p n} {
 }
 
 set y_mim [expr {$ring_top + 11.5}]
-set mim [place Cvcas sky130_fd_pr__cap_mim_m3_1 15.0 $y_mim w 20 l 20]
+place Cvcas sky130_fd_pr__cap_mim_m3_1 15.0 $y_mim w 20 l 20
 # bottom plate down to the ring
 vwire m3 15.0 $ring_top [expr {$y_mim - 9.0}]
 via2 15.0 $ring_top
@@ -588,16 +591,11 @@ set top_edge [expr {$y_mim + 13.0}]
 # ------------------------------------------------------------------------------
 # Supply and output trunks
 # ------------------------------------------------------------------------------
-foreach side {p n} {
-    set last_y [expr {$top_row_y + 0.6}]
-    foreach net {vdd out src} {
-        set x [expr {$side eq "p" ? $outer($net) : [mirror $outer($net)]}]
-        switch $net {
-            vdd { vwire m3 $x [expr {$row_base + 0.6}] [expr {$top_edge - 0.5}] }
-            out { vwire m3 $x $row_base [expr {$y_load - 3.4}] }
-            src { vwire m3 $x 0.0 [expr {$top_row_y - 0.6}] }
-        }
-    }
+foreach {net y0 y1} [list vdd [expr {$row_base + 0.6}] [expr {$top_edge - 0.5}] \
+                          out $row_base [expr {$y_load - 3.4}] \
+                          src 0.0 [expr {$top_row_y - 0.6}]] {
+    vwire m3 $outer($net) $y0 $y1
+    vwire m3 [mirror $outer($net)] $y0 $y1
 }
 
 # vcas trunk: Ma0 gates, driver tap strip and the MIM top plate
@@ -617,8 +615,8 @@ foreach net [array names input_x] {
 }
 
 # vss down to the bus under the array
-stack12 [lindex $ring_p 0] $ring_bottom 0.6
-vwire m3 [lindex $ring_p 0] 0.0 $ring_bottom
+stack12 $ring_left $ring_bottom 0.6
+vwire m3 $ring_left 0.0 $ring_bottom
 
 save split_array
 cellname delete (UNNAMED)
@@ -639,10 +637,11 @@ set bus_sn    [expr {$gm_y + $gm_height + 1.0}]
 set bus_sp    [expr {$bus_sn + 1.2}]
 set bus_vss_top [expr {$bus_sp + 1.2}]
 set split_y   [expr {$bus_vss_top + 1.0}]
+
+# the array axis sits over the middle of the four Gm cells
 set split_x   [expr {2 * $gm_width - $axis}]
 
 for {set k 0} {$k < 4} {incr k} {
-    box values [um [expr {$k * $gm_width}]] [um $gm_y] [um [expr {$k * $gm_width}]] [um $gm_y]
     getcell gm_cell child 0 0 parent [um [expr {$k * $gm_width}]] [um $gm_y]
 }
 getcell split_array child 0 0 parent [um $split_x] [um $split_y]
@@ -673,7 +672,7 @@ for {set k 0} {$k < 4} {incr k} {
 # the split array source trunks and ring tap
 foreach {x bus} [list [expr {$split_x + $outer(src)}] $bus_sp \
                       [expr {$split_x + [mirror $outer(src)]}] $bus_sn \
-                      [expr {$split_x + [lindex $ring_p 0]}] $bus_vss_top] {
+                      [expr {$split_x + $ring_left}] $bus_vss_top] {
     vwire m3 $x $bus $split_y
     via3 $x $bus
 }
