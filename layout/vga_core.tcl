@@ -54,6 +54,12 @@ proc via3 {x y} {
 }
 
 # m1 up to an m3 trunk at x, the via1 offset to the m1 side
+# li column up to m2, for columns drawn without their own m1
+proc via_li {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
 proc stack12 {x y offset} {
     set x1 [expr {$x + $offset}]
     via1 $x1 $y
@@ -105,9 +111,9 @@ proc place {name type x y args} {
 }
 
 # nfet or pfet, with column 0 (a drain) on the left as the generator draws it
-proc mos {name type x y w l nf} {
+proc mos {name type x y w l nf args} {
     global dev
-    set centre [place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf $nf guard 0]
+    set centre [place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf $nf guard 0 {*}$args]
     # the generator rounds each half pitch to the grid
     set effective [expr {($nf > 1 && $l < 0.185) ? 0.185 : $l}]
     set pitch [expr {2 * round(($effective / 2.0 + 0.145) / 0.005) * 0.005}]
@@ -390,6 +396,9 @@ set ring_right 32.6
 set track_base 2.0
 set track_step 0.6
 
+# source, output and supply tracks over each row, spread to cut their coupling
+set sd_offset  0.78
+
 # outer trunks of the p side, mirrored on the n side
 array set outer {vdd 1.0 out 1.8 src 2.6}
 
@@ -430,12 +439,10 @@ for {set r 0} {$r < 6} {incr r} {
             set x [expr {$x_slot0 + $c * $slot_pitch}]
             if {$side eq "n"} { set x [mirror $x] }
             set name U${side}_${r}_[expr {$c + 1}]
-            mos $name nfet $x $y 2 0.3 1
-            # the bottom gate contact is unused and needs m1 area
-            rect m1 [expr {$x - 0.145}] [expr {$y - 1.5}] [expr {$x + 0.145}] [expr {$y - 1.16}]
 
             # dummies close the row, every terminal on the ring
             if {$c < 0 || $c > 20} {
+                mos $name nfet $x $y 2 0.3 1
                 rect m1 [expr {$x - 0.44}] [expr {$y - 1.39}] [expr {$x + 0.44}] [expr {$y + 1.39}]
                 set ring_x [expr {$c < 0 ? $ring_left : $ring_right}]
                 if {$side eq "n"} { set ring_x [mirror $ring_x] }
@@ -443,12 +450,19 @@ for {set r 0} {$r < 6} {incr r} {
                 continue
             }
 
+            # Units keep their drain and source columns on li, with m1 only at
+            # the vias. Full m1 columns put about 0.25 fF from each output
+            # drain to the source beside it.
+            mos $name nfet $x $y 2 0.3 1 viasrc 0 viadrn 0
+            # the bottom gate contact is unused and needs m1 area
+            rect m1 [expr {$x - 0.145}] [expr {$y - 1.5}] [expr {$x + 0.145}] [expr {$y - 1.16}]
+
             set code [slot_code $row $c]
             set drain_net [expr {$code eq "0" || [string index $code 0] eq "a" ? "out" : "vdd"}]
             set drain_x [expr {$side eq "p" ? $x - 0.295 : $x + 0.295}]
             set source_x [expr {$side eq "p" ? $x + 0.295 : $x - 0.295}]
-            via1 $source_x [expr {$y - 0.6}]
-            via1 $drain_x [expr {$drain_net eq "out" ? $y : $y + 0.6}]
+            via_li $source_x [expr {$y - $sd_offset}]
+            via_li $drain_x [expr {$drain_net eq "out" ? $y : $y + $sd_offset}]
 
             set net [gate_net $code]
             set track_y [expr {$y + $track_base + [lsearch $tracks $net] * $track_step}]
@@ -463,10 +477,10 @@ for {set r 0} {$r < 6} {incr r} {
             set x_in  [mirror $x_in]
             set x_out [mirror $x_out]
         }
-        hwire m2 [expr {$y - 0.6}] $x_out $x_in
-        hwire m2 $y                $x_out $x_in
-        hwire m2 [expr {$y + 0.6}] $x_out $x_in
-        foreach {net dy} {src -0.6 out 0.0 vdd 0.6} {
+        hwire m2 [expr {$y - $sd_offset}] $x_out $x_in
+        hwire m2 $y                       $x_out $x_in
+        hwire m2 [expr {$y + $sd_offset}] $x_out $x_in
+        foreach {net dy} [list src -$sd_offset out 0.0 vdd $sd_offset] {
             set x [expr {$side eq "p" ? $outer($net) : [mirror $outer($net)]}]
             via2 $x [expr {$y + $dy}]
         }
@@ -591,9 +605,9 @@ set top_edge [expr {$y_mim + 13.0}]
 # ------------------------------------------------------------------------------
 # Supply and output trunks
 # ------------------------------------------------------------------------------
-foreach {net y0 y1} [list vdd [expr {$row_base + 0.6}] [expr {$top_edge - 0.5}] \
+foreach {net y0 y1} [list vdd [expr {$row_base + $sd_offset}] [expr {$top_edge - 0.5}] \
                           out $row_base [expr {$y_load - 3.4}] \
-                          src 0.0 [expr {$top_row_y - 0.6}]] {
+                          src 0.0 [expr {$top_row_y - $sd_offset}]] {
     vwire m3 $outer($net) $y0 $y1
     vwire m3 [mirror $outer($net)] $y0 $y1
 }
@@ -633,10 +647,11 @@ load vga_core
 set bus_vbn   1.0
 set bus_vss   2.2
 set gm_y      3.4
+# the vss bus runs between the summing-node buses to keep sp off sn
 set bus_sn    [expr {$gm_y + $gm_height + 1.0}]
-set bus_sp    [expr {$bus_sn + 1.2}]
-set bus_vss_top [expr {$bus_sp + 1.2}]
-set split_y   [expr {$bus_vss_top + 1.0}]
+set bus_vss_top [expr {$bus_sn + 1.2}]
+set bus_sp    [expr {$bus_vss_top + 1.2}]
+set split_y   [expr {$bus_sp + 1.0}]
 
 # the array axis sits over the middle of the four Gm cells
 set split_x   [expr {2 * $gm_width - $axis}]
@@ -695,7 +710,7 @@ port_label vbn  m4 0.4 $bus_vbn
 port_label vss  m4 0.4 $bus_vss
 port_label outp m3 [expr {$split_x + $outer(out)}] [expr {$split_y + $row_base}]
 port_label outn m3 [expr {$split_x + [mirror $outer(out)]}] [expr {$split_y + $row_base}]
-port_label vdd  m3 [expr {$split_x + $outer(vdd)}] [expr {$split_y + $row_base + 0.6}]
+port_label vdd  m3 [expr {$split_x + $outer(vdd)}] [expr {$split_y + $row_base + $sd_offset}]
 port_label vcas m3 [expr {$split_x + $vcas_x}] [expr {$split_y + $gate_low(vcas)}]
 for {set k 1} {$k <= 7} {incr k} {
     port_label f$k m3 [expr {$split_x + $input_x(f$k)}] [expr {$split_y + $top_edge - 0.2}]
