@@ -8,7 +8,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim test agc_step signoff plots clean layout layout_png
+.PHONY: all cosim test agc_step signoff plots clean
 
 all: cosim
 
@@ -31,6 +31,8 @@ $(COSIM_LIB): $(LOGIC)
 # ------------------------------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/vga_core.gds
+
+.PHONY: layout layout_png
 
 layout: $(LAYOUT_GDS)
 
