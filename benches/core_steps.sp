@@ -52,6 +52,7 @@ Xbf7 f7i 0 0 vdig vdig f7 sky130_fd_sc_hd__buf_2
 * Stimulus
 * ------------------------------------------------------------------------------
 * 100 ohm differential source, AC-coupled onto the tap-0 gates
+* 10 pF is thirty times the gate load, so the coupling loses under 0.3 dB
 Vsp srcp 0 dc 0 ac 0.5
 Vsn srcn 0 dc 0 ac -0.5
 Rsp srcp inp 50

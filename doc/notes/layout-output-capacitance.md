@@ -10,4 +10,4 @@ Each unit of the splitting array is a single finger with its drain and source co
 
 ## Fix
 
-The units are drawn with their columns on li only (`viasrc 0 viadrn 0`), with a contact and m1 only under each via, which brings one unit down to 0.10 fF between drain and source. The source, output and supply tracks over each row are 0.78 um apart instead of 0.6 um, and the vss bus runs between the two summing-node buses. The outputs now carry 72 fF of wiring each (34 fF to the summing node) and the summing nodes 160 fF each, 42 fF of which is the drain-to-source wiring of the four cascode switches and none to the other node.
+The units are drawn with their columns on li only (`viasrc 0 viadrn 0`), with a contact and m1 only under each via, which brings one unit down to 0.10 fF between drain and source. The source, output and supply tracks over each row are 0.78 um apart instead of 0.6 um, and the vss bus runs between the two summing-node buses. The outputs now carry 72 fF of wiring each (34 fF to the summing node) and the summing nodes 160 fF each, 42 fF of which is the drain-to-source wiring of the four cascode switches and none to the other node. The same `gain_band` run then gave 8.71 dB at tt.
