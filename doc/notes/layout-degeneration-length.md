@@ -10,4 +10,4 @@ The strips are `sky130_fd_pr__res_high_po` with W=5.73 and L=0.5. The generator 
 
 ## Fix
 
-None in the layout, because the strip sizes belong to the Gm cell and stay as drawn there. The strips are drawn at L=0.5, and the drc check of `signoff/vga_core.toml` fails on this rule alone. A strip length of at least 0.51 um in `cells/gm_cell.spice` (with W or the strip count adjusted to keep 20 ohm a side) removes the error.
+None in the layout, because the strip sizes belong to the Gm cell and are not changed here. The strips are drawn at L=0.5, and the drc check of `signoff/vga_core.toml` fails on this rule alone. A strip length of at least 0.51 um in `cells/gm_cell.spice` (with W or the strip count adjusted to keep 20 ohm a side) removes the error.
