@@ -42,6 +42,29 @@ $(PYDEPS)/.installed: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/vga_core.gds
+
+.PHONY: layout layout_png
+
+layout: $(LAYOUT_GDS)
+
+# Magic stays at its prompt after a script error, so stdin is closed and the
+# GDS is removed first and checked afterwards.
+$(LAYOUT_GDS): layout/vga_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_core.tcl \
+		> build/layout/magic.log 2>&1 < /dev/null || (tail -20 build/layout/magic.log; exit 1)
+	@test -f $@ || (tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1)
+
+# README picture of the drawn core, committed
+layout_png: $(LAYOUT_GDS)
+	klayout -zz -r layout/vga_core_png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/layout_vga_core.png
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test: cosim pydeps

@@ -9,17 +9,18 @@ XM1  dp  gp  srcp vss sky130_fd_pr__nfet_01v8 W=150 L=0.15 nf=30 ad=21.8 as=23.2
 XM2  dn  gn  srcn vss sky130_fd_pr__nfet_01v8 W=150 L=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 
 * degeneration
-* five 101 ohm strips in parallel give 20 ohm a side, 30 mV at 1.5 mA
-XRp1 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRp2 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRp3 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRp4 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRp5 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRn1 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRn2 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRn3 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRn4 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XRn5 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+* five 102 ohm strips in parallel give 20 ohm a side, 30 mV at 1.5 mA
+* L=0.51 because the generator draws L=0.5 as a body under the 0.35 um minimum
+XRp1 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRp2 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRp3 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRp4 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRp5 srcp tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRn1 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRn2 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRn3 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRn4 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
+XRn5 srcn tail vss sky130_fd_pr__res_high_po W=5.73 L=0.51
 
 * switched tail
 * 132 mirror units of the 5 uA/um bias give 3 mA at the 0.23 V tail drain, 10 % over
