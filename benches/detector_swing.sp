@@ -1,4 +1,4 @@
-* detector_swing.sp  detector swing and common-mode step recovery
+* detector_swing.sp  sampled detector swing and common-mode step recovery
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -15,8 +15,8 @@
 .param amp    = 0
 .param v_high = 1.68
 .param v_low  = 1.35
-.param t_down = 60n
-.param t_up   = 210n
+.param t_down = 125.5n
+.param t_up   = 275.5n
 .param t_edge = 1n
 
 * ------------------------------------------------------------------------------
@@ -27,8 +27,8 @@ Vdig  vdig  0 {vdig}
 Vrefs vrefs 0 1.2
 Rref  vrefs vref 1k
 
-* The common mode falls by 0.33 V at t_down and returns at t_up, as at a
-* coarse step of the gain code.
+* The common mode falls by 0.33 V just after the rising edge at 125 ns and
+* returns after the one at 275 ns, as at a coarse step of the gain code.
 Vcm   cm    0 pwl(0 {v_high} {t_down} {v_high} {t_down + t_edge} {v_low}
 +                 {t_up} {v_low} {t_up + t_edge} {v_high})
 Vsp   tonep cm sin(0 {amp/2} {f_rf}) ac 0.5
@@ -38,18 +38,19 @@ Rsn   tonen inn 300
 Cmp   inp   0 300f
 Cmn   inn   0 300f
 
-* 20 MHz clock after the kit inverter
-Vclk  clki 0 pulse(0 {vdig} 24.95n 100p 100p 24.9n 50n)
+* 20 MHz clock after the kit inverter, low (zero phase) from the operating
+* point, rising edges at 25 ns + n x 50 ns
+Vclk  clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
 Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas bias
-Xdet  vdd 0 inp inn vref vbn vbp vdet vrefh vrefl detector
-Xhi   vdd 0 vrefh vdet  clk vbn vbp det_hi comparator
-Xlo   vdd 0 vdet  vrefl clk vbn vbp det_lo comparator
-Xeq   vdd 0 vrefh vrefl clk vbn vbp det_eq comparator
+Xdet  vdd 0 inp inn vref vbn vbp clk az azb vdet vrefh vrefl detector
+Xhi   vdd 0 vrefh vdet  clk az azb vbn vbp det_hi comparator
+Xlo   vdd 0 vdet  vrefl clk az azb vbn vbp det_lo comparator
+Xeq   vdd 0 vrefh vrefl clk az azb vbn vbp det_eq comparator
 * logic inputs as loads, each through an estimated route
 * The route also keeps the transient from stalling at a clock edge, which it
 * did with the inverter gate right on the latch output.
@@ -65,7 +66,7 @@ Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save inp inn vdet
+save inp inn xlo.gp xlo.gn
 
 * ------------------------------------------------------------------------------
 * Pin level per source volt at 600 MHz
@@ -78,52 +79,54 @@ let gain_pins = $gain_text
 destroy all
 
 * ------------------------------------------------------------------------------
-* Swing between zero input and the low threshold
+* Zero input
 * ------------------------------------------------------------------------------
-* Every reading is the mean over one RF period, which holds two periods of the
-* squarer ripple. Each final reading sits 100 ns after the one it is compared
-* with, so both see the same phase of the comparator clock and its kickback.
-tran 20p 55n 40n
+* Each reading is the vdet side of the low comparator's preamp gate, averaged
+* over the last RF period before a falling edge, where the StrongARM samples.
+tran 20p 102n 40n
 let t_last = time[length(time) - 1]
 set idle_end = "$&t_last"
-meas tran idle_level avg v(vdet) from=45n to=46.6667n
+meas tran idle_level avg v(xlo.gp) from=98.2n to=99.8667n
 set idle_text = "$&idle_level"
 setplot const
 destroy all
 let idle = $idle_text
 
+* ------------------------------------------------------------------------------
+* Low threshold and common-mode step
+* ------------------------------------------------------------------------------
+* The first decision after the step is sampled 25 ns later and the first one
+* the logic uses after a coarse change 75 ns later. Final readings are taken
+* 125 ns after the step.
 let amp_low = 0.115 / gain_pins
 alterparam amp = $&amp_low
 reset
-tran 20p 340n 40n
+tran 20p 402n 40n
 let t_last = time[length(time) - 1]
 set step_end = "$&t_last"
-meas tran low_level  avg v(vdet) from=45n  to=46.6667n
-meas tran fall_20ns  avg v(vdet) from=80n  to=81.6667n
-meas tran fall_75ns  avg v(vdet) from=135n to=136.6667n
-meas tran fall_final avg v(vdet) from=180n to=181.6667n
-meas tran fall_end75 avg v(vdet) from=185n to=186.6667n
-meas tran rise_20ns  avg v(vdet) from=230n to=231.6667n
-meas tran rise_75ns  avg v(vdet) from=285n to=286.6667n
-meas tran rise_final avg v(vdet) from=330n to=331.6667n
-meas tran rise_end75 avg v(vdet) from=335n to=336.6667n
+meas tran low_level  avg v(xlo.gp) from=98.2n  to=99.8667n
+meas tran ref_level  avg v(xlo.gn) from=98.2n  to=99.8667n
+meas tran fall_25ns  avg v(xlo.gp) from=148.2n to=149.8667n
+meas tran fall_75ns  avg v(xlo.gp) from=198.2n to=199.8667n
+meas tran fall_final avg v(xlo.gp) from=248.2n to=249.8667n
+meas tran rise_25ns  avg v(xlo.gp) from=298.2n to=299.8667n
+meas tran rise_75ns  avg v(xlo.gp) from=348.2n to=349.8667n
+meas tran rise_final avg v(xlo.gp) from=398.2n to=399.8667n
 set low_text     = "$&low_level"
-set fall_text    = "$&fall_20ns"
+set fall_text    = "$&fall_25ns"
 set fall_75_text = "$&fall_75ns"
 set fall_f_text  = "$&fall_final"
-set fall_l_text  = "$&fall_end75"
-set rise_text    = "$&rise_20ns"
+set rise_text    = "$&rise_25ns"
 set rise_75_text = "$&rise_75ns"
 set rise_f_text  = "$&rise_final"
-set rise_l_text  = "$&rise_end75"
 setplot const
 destroy all
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* The output falls with power, so a reading in dB is the ratio of the drops
-* from the idle level.
+* The sampled gate falls with power, so a reading in dB is the ratio of the
+* drops from the zero-input level.
 let swing      = 1000 * (idle - $low_text)
 let fall_error = 10 * log10((idle - $fall_text) / (idle - $fall_f_text))
 let rise_error = 10 * log10((idle - $rise_text) / (idle - $rise_f_text))
@@ -131,24 +134,24 @@ let cm_error   = fall_error
 if abs(rise_error) > abs(fall_error)
   let cm_error = rise_error
 end
-let fall_late  = 10 * log10((idle - $fall_75_text) / (idle - $fall_l_text))
-let rise_late  = 10 * log10((idle - $rise_75_text) / (idle - $rise_l_text))
+let fall_late  = 10 * log10((idle - $fall_75_text) / (idle - $fall_f_text))
+let rise_late  = 10 * log10((idle - $rise_75_text) / (idle - $rise_f_text))
 let cm_late    = fall_late
 if abs(rise_late) > abs(fall_late)
   let cm_late = rise_late
 end
-echo "fall error 20 ns after the step: $&fall_error dB"
-echo "rise error 20 ns after the step: $&rise_error dB"
+echo "fall error 25 ns after the step: $&fall_error dB"
+echo "rise error 25 ns after the step: $&rise_error dB"
 echo "fall error 75 ns after the step: $&fall_late dB"
 echo "rise error 75 ns after the step: $&rise_late dB"
 * A transient that stopped early leaves the figures unprinted.
-if $idle_end < 54.9e-9
+if $idle_end < 101.9e-9
   echo "zero-input transient stopped early, no figures"
 else
-  if $step_end < 339.9e-9
+  if $step_end < 401.9e-9
     echo "step transient stopped early, no figures"
   else
-    echo "swing_low_mv = $&swing"
+    echo "swing_gate_mv = $&swing"
     echo "cm_step_err_db = $&cm_error"
     echo "cm_step_err75_db = $&cm_late"
   end

@@ -24,21 +24,23 @@ Rsn   tonen inn 300
 Cmp   inp   0 300f
 Cmn   inn   0 300f
 
-* 20 MHz clock, one falling edge at 45 ns after the kit inverter
-Vclk  clki 0 pulse(0 {vdig} 44.95n 100p 100p 24.9n 50n)
+* 20 MHz clock after the kit inverter. clk is low from the operating point,
+* so the detector and comparators zero for 25 ns, measure from the rising edge
+* at 25 ns and decide at the falling edge at 50 ns.
+Vclk  clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
 Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas bias
-Xdet  vdd 0 inp inn vref vbn vbp vdet vrefh vrefl detector
-Xhi   vdd 0 vrefh vdet  clk vbn vbp det_hi comparator
-Xlo   vdd 0 vdet  vrefl clk vbn vbp det_lo comparator
+Xdet  vdd 0 inp inn vref vbn vbp clk az azb vdet vrefh vrefl detector
+Xhi   vdd 0 vrefh vdet  clk az azb vbn vbp det_hi comparator
+Xlo   vdd 0 vdet  vrefl clk az azb vbn vbp det_lo comparator
 
 * A third comparator across the references gives vdet, vrefh and vrefl two
 * comparator inputs each, so kickback and settling load them equally.
-Xeq   vdd 0 vrefh vrefl clk vbn vbp det_eq comparator
+Xeq   vdd 0 vrefh vrefl clk az azb vbn vbp det_eq comparator
 
 * logic inputs as loads, each through an estimated route
 * The route also keeps the transient from stalling at a clock edge, which it
@@ -94,16 +96,16 @@ while which < 2
     let amp_src = vpk / gain_pins
     alterparam amp = $&amp_src
     reset
-    tran 20p 60n 30n
+    tran 20p 56n 40n
     let t_last = time[length(time) - 1]
     set end_text = "$&t_last"
-    meas tran read_hi find v(det_hi) at=58n
-    meas tran read_lo find v(det_lo) at=58n
+    meas tran read_hi find v(det_hi) at=55n
+    meas tran read_lo find v(det_lo) at=55n
     set hi_text = "$&read_hi"
     set lo_text = "$&read_lo"
     setplot const
     destroy all
-    if $end_text < 59.9e-9
+    if $end_text < 55.9e-9
       let broken = 1
     end
     let flag_hi = $hi_text

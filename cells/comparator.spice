@@ -1,7 +1,26 @@
 * ------------------------------------------------------------------------------
-* comparator.spice  preamp, StrongARM latch and SR latch
+* comparator.spice  auto-zeroed preamp, StrongARM latch and SR latch
 * ------------------------------------------------------------------------------
-.subckt comparator vdd vss inp inn clk vbn vbp out
+.subckt comparator vdd vss inp inn clk az azb vbn vbp out
+
+* ------------------------------------------------------------------------------
+* Reset level
+* ------------------------------------------------------------------------------
+* 0.72 vdd, high enough that the PMOS reset switches conduct at ss_cold
+Xzt    vdd vz  vss sky130_fd_pr__res_high_po w=1 l=170
+Xzb    vz  vss vss sky130_fd_pr__res_high_po w=1 l=440
+Xzc    vz  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ------------------------------------------------------------------------------
+* Sampling capacitors
+* ------------------------------------------------------------------------------
+* about 80 fF, four times the preamp gate
+Xc1p   inp gp  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+Xc1n   inn gn  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+Xr1p   gp  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr1n   gn  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Preamp
@@ -9,14 +28,25 @@
 * tail, 40 uA from the 5 uA/um mirror
 Xptail pt  vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 +      ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair, 48 um2 each for about 0.6 mV sigma
-Xpinp  pan inp pt  vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4
-+      ad=3.48 as=4.35 pd=30.96 ps=36.7
-Xpinn  pap inn pt  vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4
-+      ad=3.48 as=4.35 pd=30.96 ps=36.7
-* loads, 16 kohm for a gain near 7
+* input pair, 4 um2 each, so the sampled node settles in a half period
+Xpinp  pan gp  pt  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++      ad=1.16 as=2.32 pd=9.16 ps=18.32
+Xpinn  pap gn  pt  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++      ad=1.16 as=2.32 pd=9.16 ps=18.32
+* loads, 16 kohm for a gain near 6
 Xploadp vdd pap vss sky130_fd_pr__res_high_po w=1 l=48.3
 Xploadn vdd pan vss sky130_fd_pr__res_high_po w=1 l=48.3
+
+* ------------------------------------------------------------------------------
+* Offset store
+* ------------------------------------------------------------------------------
+* about 100 fF against the 30 fF StrongARM gate
+Xc2p   pap sp  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xc2n   pan sn  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xr2p   sp  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr2n   sn  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Strobe
@@ -33,9 +63,9 @@ Xckn   en  clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xstail st  en  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair, 3.6 um2 each, its offset divided by the preamp gain
-Xsinp  dp  pap st  vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2
+Xsinp  dp  sp  st  vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2
 +      ad=1.74 as=3.48 pd=14.9 ps=29.16
-Xsinn  dn  pan st  vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2
+Xsinn  dn  sn  st  vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2
 +      ad=1.74 as=3.48 pd=14.9 ps=29.16
 * cross-coupled pair, minimum length for regeneration speed
 Xsnp   lp  ln  dp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15

@@ -16,13 +16,14 @@ Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
 * vdet falls as the output power rises. The third comparator only loads the
 * references, so vdet, vrefh and vrefl each see two comparator inputs and the
 * same kickback.
-Xdet   vdd vss outp outn vref vbn vbp vdet vrefh vrefl detector
-Xcmphi vdd vss vrefh vdet  clk vbn vbp det_hi comparator
-Xcmplo vdd vss vdet  vrefl clk vbn vbp det_lo comparator
-Xcmpeq vdd vss vrefh vrefl clk vbn vbp det_eq comparator
+Xdet   vdd vss outp outn vref vbn vbp clk az azb vdet vrefh vrefl detector
+Xcmphi vdd vss vrefh vdet  clk az azb vbn vbp det_hi comparator
+Xcmplo vdd vss vdet  vrefl clk az azb vbn vbp det_lo comparator
+Xcmpeq vdd vss vrefh vrefl clk az azb vbn vbp det_eq comparator
 
 * estimated wire loads
-* tap routes 15 fF, output routes to the pins 20 fF, bias rails 50 fF
+* tap routes 15 fF, output routes to the pins 20 fF, bias rails 50 fF, zero
+* phase lines to the three comparators 30 fF
 Cw_g0p g0p vss 15f
 Cw_g0n g0n vss 15f
 Cw_g1p g1p vss 15f
@@ -35,5 +36,7 @@ Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_vbn vbn vss 50f
 Cw_vcas vcas vss 50f
+Cw_az   az   vss 30f
+Cw_azb  azb  vss 30f
 
 .ends rfvga
