@@ -6,15 +6,18 @@
 * ------------------------------------------------------------------------------
 * Reset level
 * ------------------------------------------------------------------------------
-* 0.72 vdd, high enough that the PMOS reset switches conduct at ss_cold
+* 0.72 vdd, high enough that the PMOS reset switches conduct at ss_cold, and
+* 200 kohm in all for 9 uA
 Xzt    vdd vz  vss sky130_fd_pr__res_high_po w=1 l=170
 Xzb    vz  vss vss sky130_fd_pr__res_high_po w=1 l=440
+* 200 fF holds the level while four gates are reset onto it
 Xzc    vz  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ------------------------------------------------------------------------------
 * Sampling capacitors
 * ------------------------------------------------------------------------------
-* about 80 fF, four times the preamp gate
+* about 80 fF, four times the preamp gate, with 2/0.15 reset switches of
+* about 16 kohm at ss_cold
 Xc1p   inp gp  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 Xc1n   inn gn  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 Xr1p   gp  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -40,7 +43,7 @@ Xploadn vdd pan vss sky130_fd_pr__res_high_po w=1 l=48.3
 * ------------------------------------------------------------------------------
 * Offset store
 * ------------------------------------------------------------------------------
-* about 100 fF against the 30 fF StrongARM gate
+* about 100 fF against the 30 fF StrongARM gate, reset like the preamp gates
 Xc2p   pap sp  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xc2n   pan sn  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xr2p   sp  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15

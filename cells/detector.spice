@@ -18,11 +18,15 @@ Xinp   op  gp  t   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinn   on  gn  t   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sinks, three times the local reference
-Xsinkp op  vsk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
+* sinks, three times the local reference, each on 4.9 kohm of poly
+* The degeneration cuts the sink mismatch, which reaches a replica's squarer
+* as an offset, by about three.
+Xsinkp op  vsk dkp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsinkn on  vsk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
+Xsinkn on  vsk dkn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdkp   dkp vss vss sky130_fd_pr__res_high_po w=1 l=14
+Xdkn   dkn vss vss sky130_fd_pr__res_high_po w=1 l=14
 * loads, 8 kohm for a gain near 3 with a pole near 1.3 GHz
 Xloadp op  x   vss sky130_fd_pr__res_high_po w=1 l=24.6
 Xloadn on  x   vss sky130_fd_pr__res_high_po w=1 l=24.6
@@ -34,7 +38,8 @@ Xsqp   out op  vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsqn   out on  vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58
-* squarer load and averaging, 20 kohm with 0.1 pF plus the comparator inputs
+* squarer load and averaging, 20 kohm with 60 fF, about 5 ns with the two
+* sampling capacitors in the zero phase and 2.5 ns in the measure phase
 Xload  vdd out vss sky130_fd_pr__res_high_po w=1 l=61.3
 Xavg   out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .ends detector_path
@@ -43,8 +48,9 @@ Xavg   out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * Replica path: degenerated buffer, squarer, load and averaging
 * ------------------------------------------------------------------------------
 * The replica carries DC only, so its pair is ten times wider than the main
-* pair and its gain is cut by poly between split tails. The taps are larger by
-* the same factor, so the pair offset counts that much less against them.
+* pair and its gain is cut by poly between split tails. Its taps are twice
+* those of an undegenerated replica, so the pair offset counts less against
+* them.
 .subckt detector_replica vdd vss gp gn vsk vbp out
 * split tails, 50 um each on the 2 uA/um mirror, as the main tail
 Xtailp sp  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5
@@ -59,10 +65,12 @@ Xinp   op  gp  sp  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4
 Xinn   on  gn  sn  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4
 +      ad=5.8 as=8.7 pd=42.32 ps=63.48
 * sinks, loads, diode, squarer and averaging as in the main path
-Xsinkp op  vsk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
+Xsinkp op  vsk dkp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsinkn on  vsk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
+Xsinkn on  vsk dkn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdkp   dkp vss vss sky130_fd_pr__res_high_po w=1 l=14
+Xdkn   dkn vss vss sky130_fd_pr__res_high_po w=1 l=14
 Xloadp op  x   vss sky130_fd_pr__res_high_po w=1 l=24.6
 Xloadn on  x   vss sky130_fd_pr__res_high_po w=1 l=24.6
 Xdiode x   x   vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
@@ -99,7 +107,7 @@ Xd4p   d4  d3  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 Xd4n   d4  d3  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* NOR of clk and its delayed copy
+* NOR of clk and its delayed copy, PMOS twice the NMOS for the series stack
 Xn1p   nm  clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xn2p   zn  d4  nm  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -109,7 +117,7 @@ Xn1n   zn  clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xn2n   zn  d4  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* drivers for the switch gates of the detector and three comparators
+* drivers, sized for the switch gates of the detector and three comparators
 Xbbp   azb zn  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbbn   azb zn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -141,8 +149,10 @@ Xs6    hn   vss  vss sky130_fd_pr__res_high_po w=1 l=41.26
 * of the bias move apart over corners and the loads carry only a difference.
 Xskp   vsk  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 +      ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xskn   vsk  vsk  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+Xskn   vsk  vsk  dk  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 18 kohm, so the degenerated sinks keep the load current of the first cut
+Xdk    dk   vss  vss sky130_fd_pr__res_high_po w=1 l=54
 
 * zero phase
 Xphase vdd vss clk az azb zero_phase
@@ -154,10 +164,12 @@ Xbp    gp   cm   vss sky130_fd_pr__res_high_po w=0.35 l=86.2
 Xbn    gn   cm   vss sky130_fd_pr__res_high_po w=0.35 l=86.2
 
 * main zero switch, gates shorted behind the coupling
+* About 1 kohm, under a tenth of the 20 fF coupling's impedance at 600 MHz.
 Xzm    gp   az   gn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica input switches, taps in the measure phase and centre tap in zero
+* Minimum size, because they pass DC into the replica gates only.
 Xthp   hp   azb  ghp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xthn   hn   azb  ghn  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
