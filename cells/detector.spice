@@ -52,7 +52,7 @@ Xavg   out vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * those of an undegenerated replica, so the pair offset counts less against
 * them.
 .subckt detector_replica vdd vss gp gn vsk vbp out
-* split tails, 50 um each on the 2 uA/um mirror, as the main tail
+* split tails, 25 um each on the 2 uA/um mirror, together the main tail
 Xtailp sp  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5
 +      ad=4.35 as=4.35 pd=31.74 ps=31.74
 Xtailn sn  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5
@@ -164,12 +164,12 @@ Xbp    gp   cm   vss sky130_fd_pr__res_high_po w=0.35 l=86.2
 Xbn    gn   cm   vss sky130_fd_pr__res_high_po w=0.35 l=86.2
 
 * main zero switch, gates shorted behind the coupling
-* About 1 kohm, under a tenth of the 20 fF coupling's impedance at 600 MHz.
+* Under 1 kohm, a tenth of the 20 fF coupling's impedance at 600 MHz.
 Xzm    gp   az   gn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica input switches, taps in the measure phase and centre tap in zero
-* Minimum size, because they pass DC into the replica gates only.
+* Small, because they pass DC into the replica gates only.
 Xthp   hp   azb  ghp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xthn   hn   azb  ghn  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
