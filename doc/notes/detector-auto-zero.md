@@ -2,7 +2,7 @@
 
 ## Design
 
-The detector comparison is zeroed in every clock. A phase generator in the detector (`zero_phase`) raises `az` four slow inverter delays after the falling edge of `clk` and drops it at the rising edge. While `az` is high, an NMOS switch shorts the main buffer gates behind the 20 fF coupling and the replica gates are switched from their taps to the centre tap. Each comparator samples its inputs on 80 fF capacitors whose preamp side is reset to 0.72 `vdd`, and a second pair of 100 fF capacitors between the preamp outputs and the StrongARM gates is reset in the same phase, so the preamp offset is stored too. The measure phase is the high half of the clock. The paths keep the first cut's buffer, sinks, diode and weak-inversion squarer, with the changes listed below.
+The detector comparison is zeroed in every clock. A phase generator in the detector (`zero_phase`) raises `az` four slow inverter delays after the falling edge of `clk` and drops it at the rising edge. While `az` is high, an NMOS switch shorts the main buffer gates behind the 20 fF coupling and the replica gates are switched from their taps to the centre tap. Each comparator samples its inputs on 80 fF capacitors whose preamp side is reset to 0.72 `vdd`, and a second pair of 100 fF capacitors between the preamp outputs and the StrongARM gates is reset in the same phase, so the preamp offset is stored too. The measure phase is the high half of the clock. In the thresholds bench's circuit the zero phase starts 0.82 ns after the falling edge at tt and 1.19 ns at ss_cold, while the StrongARM has regenerated after 0.17 and 0.23 ns. The detector output's time constant is about 5 ns in the zero phase, with both sampling capacitors on it, and about 2.5 ns in the measure phase, which is under the 3.7 ns planned against ripple. The taps are set from the bench, so the sampled ripple of the coherent 600 MHz tone is calibrated out at tt. The paths keep the first cut's buffer, sinks, diode and weak-inversion squarer, with the changes listed below.
 
 | Part | Adopted sizing |
 |---|---|
