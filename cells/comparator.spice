@@ -16,8 +16,8 @@ Xzc    vz  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ------------------------------------------------------------------------------
 * Sampling capacitors
 * ------------------------------------------------------------------------------
-* about 80 fF, four times the preamp gate, with 2/0.15 reset switches of
-* about 16 kohm at ss_cold
+* about 80 fF, so the gate takes 0.66 to 0.72 of an input step against its
+* own pair and switch, with 2/0.15 reset switches of about 16 kohm at ss_cold
 Xc1p   inp gp  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 Xc1n   inn gn  sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 Xr1p   gp  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -36,14 +36,15 @@ Xpinp  pan gp  pt  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 +      ad=1.16 as=2.32 pd=9.16 ps=18.32
 Xpinn  pap gn  pt  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 +      ad=1.16 as=2.32 pd=9.16 ps=18.32
-* loads, 16 kohm for a gain near 6
+* loads, 16 kohm for a gain of 5.7
 Xploadp vdd pap vss sky130_fd_pr__res_high_po w=1 l=48.3
 Xploadn vdd pan vss sky130_fd_pr__res_high_po w=1 l=48.3
 
 * ------------------------------------------------------------------------------
 * Offset store
 * ------------------------------------------------------------------------------
-* about 100 fF against the 30 fF StrongARM gate, reset like the preamp gates
+* about 100 fF against the 30 fF StrongARM gate (0.87 to 0.90 of a step),
+* reset like the preamp gates
 Xc2p   pap sp  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xc2n   pan sn  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xr2p   sp  azb vz  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15

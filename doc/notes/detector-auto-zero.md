@@ -9,7 +9,8 @@ The detector comparison is zeroed in every clock. A phase generator in the detec
 | Centre tap | 0.27 V, taps of 199 mV (high) and 117 mV (low) across the replica inputs |
 | Replica buffer | PMOS pair 40/0.15 um in four fingers, split 25/0.5 um tails, 10 kohm of poly between the sources |
 | Sinks, every path | 6/0.5 um on 4.9 kohm of poly, reference diode 2/0.5 um on 18 kohm |
-| Preamp | NMOS pair 8/0.5 um (4 um2 each), 40 uA tail, 16 kohm loads |
+| Preamp | NMOS pair 8/0.5 um (4 um2 each), 40 uA tail, 16 kohm loads, gain 5.7 |
+| Comparator coupling | 0.66 to 0.72 of an input step reaches the preamp gate, 0.87 to 0.90 of a preamp step the StrongARM gate |
 
 ## Failure
 
