@@ -99,7 +99,7 @@ else
   let margin = 180 + unity_deg
   let unity_mhz = unity_hz / 1e6
   echo "loop_dc_db = $&dc_db"
-  echo "unity_mhz = $&unity_hz"
+  echo "unity_mhz = $&unity_mhz"
   echo "phase_margin_deg = $&margin"
 end
 .endc
