@@ -47,10 +47,11 @@ The table lists every finding on the plan and where it stands.
        and kickback swamp.
      - high
      - Buffer, large-device squarer into a poly load and matched averaging
-       in each of three paths, preamp ahead of each StrongARM, at least
-       40 mV of swing.
-     - ``thresholds`` with 30 mismatch samples at three corners (missed,
-       pending), ``detector_swing`` (row ``detector_swing``)
+       in each of three paths, preamp ahead of each StrongARM. Since the
+       auto-zero (R16) the swing is stated at the preamp gates, at least
+       30 mV.
+     - ``thresholds`` with 30 mismatch samples at four corners (missed,
+       pending), ``detector_swing`` (row ``detector_gate_swing``)
    * - R3
      - A bench current through a poly ladder moves the thresholds with the
        sheet resistance, +2.7 dB at ss_cold.
