@@ -73,10 +73,11 @@ test: cosim pydeps
 # ------------------------------------------------------------------------------
 # Closed-loop step at tt, and the whole sign-off
 # ------------------------------------------------------------------------------
-agc_step: cosim
+agc_step: cosim layout
 	signoff sim signoff/rfvga.toml agc_step --corner tt
 
-signoff: cosim
+signoff: cosim layout
+	signoff run signoff/vga_core.toml
 	signoff run signoff/rfvga.toml
 
 # ------------------------------------------------------------------------------
@@ -87,7 +88,7 @@ CROSS_BENCHES := gain_sweep gain_band noise thresholds detector_swing \
                  bias_startup bias_loop tail_loop
 
 # Device probes need the schematic, so headroom runs apart.
-crossings: cosim
+crossings: cosim layout
 	mkdir -p build/crossings
 	signoff sim crossings/crossings.toml headroom --schematic --samples 0 \
 		--corner $(CROSS_CORNERS) --out build/crossings/headroom \
