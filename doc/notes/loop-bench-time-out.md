@@ -1,0 +1,13 @@
+# Loop benches out of time on the extracted core
+
+## Failure
+
+In the CI run at 670dbe5 (clean clone, 2026-12-22) `agc_step` did not finish within its 40 minutes at any corner, and `agc_rssi` and `agc_two_carrier` did not finish within their 20 minutes at tt, so `agc_settle_tt`, `agc_settle`, `agc_hunting`, `agc_rssi_cycle` and `agc_two_carrier` gave no value. The whole run took 5592 s.
+
+## Cause
+
+Since the core carries its layout key, every macro bench simulates the extracted core. Its netlist holds 1,003 active unit devices and 72 dummies against a few tens of multiplied devices in the schematic, and the auto-zeroed detector adds switching edges every clock. A scratch copy of the tt run with the second transient cut to 0.6 us took 617 s, so the 6.7 us of `agc_step` needs about 86 minutes at reltol 1e-4.
+
+## Fix
+
+The three loop decks set ngspice's default reltol of 1e-3 in their control sections, which took the scratch run to 483 s; the code-31 gain the deck measures moved by 0.0001 dB. A maximum step of 100 ps instead of 50 ps saved 13 % more in a second scratch run but was not adopted, to keep 33 points a period of the 600 MHz tone. The time-outs stand at about 1.5 times the expected run: 100 minutes for `agc_step` and 50 for the other two. The gain, noise, distortion, threshold and bias benches keep the project's 1e-4.
