@@ -180,15 +180,19 @@ corners. The table lists each finding and where it stands.
        detector node then settles in 32 to 37 ns, and the reading leads the
        power by up to 1.26 dB, so settling takes 44 cycles.
      - high
-     - Small preamp pair, sampling capacitor near 80 fF, detector time
-       constant between 3.7 and 5 ns.
+     - Small preamp pair (8/0.5 um, 4 um2 a device), 80 fF sampling
+       capacitors. The detector time constant is about 5 ns in the zero
+       phase and 2.5 ns in the measure phase, under the planned 3.7 ns.
      - ``agc_step`` at every corner, ``detector_swing``
    * - R15
      - Squarers near threshold turn the quiescent spread between paths into
        a gain spread of 0.3 to 0.55 dB sigma that the zero leaves in place.
      - high
-     - Squarers in strong inversion.
-     - ``thresholds`` at ff_hot
+     - Strong-inversion squarers were tried in the second attempt and not
+       adopted, because the main path's swing fell under 30 mV at three
+       corners and its taps did not track. The adopted squarers stay in
+       weak inversion, and the threshold rows stay pending.
+     - ``thresholds`` at every corner, note on the auto-zeroed detector
    * - R16
      - The preamp offset is outside the zero and costs 0.28 to 0.5 dB sigma
        at the low threshold.
@@ -217,8 +221,10 @@ corners. The table lists each finding and where it stands.
 4. Faults found while building
 ==============================
 
-The first cut met the faults below. Each is kept with its cause and fix in
-``doc/notes``.
+The table lists the faults met while building that changed a block's
+design or a bench's method, with its note in ``doc/notes`` or the run that
+shows it. Smaller faults of the layout, bias, detector and logic have their
+own notes there, with cause and fix.
 
 .. list-table::
    :header-rows: 1
@@ -226,19 +232,19 @@ The first cut met the faults below. Each is kept with its cause and fix in
 
    * - Fault
      - Fix
-     - Note
+     - Note or run
    * - Tap capacitors at one unit each, gain -15 dB
      - MIM arrays carry ``m`` as well as ``mult``
-     - ``mim-multiplier.md``
+     - "MIM unit count ignored by the attenuator"
    * - Gm cell tail in triode with the pair sources at 0.2 V
      - Pair sources near 0.3 V, tail 10 % wider
-     - ``tail-headroom.md``
+     - "Gm cell tail out of saturation"
    * - Code pins low at the operating point under d_cosim
      - Maximum-code gain taken from a short transient in reset
-     - ``cosim-operating-point.md``
+     - "Code pins at the operating point under d_cosim"
    * - Plain ngspice runs give other bias currents than sign-off runs
      - Figures taken only from ``signoff sim`` and ``signoff run``
-     - ``ngspice-compat-mode.md``
+     - "Plain ngspice runs without the kit's compatibility mode"
    * - ``vdet`` falls as the power rises, so the first comparator order
        inverted both flags and the loop ran the wrong way
      - Comparator inputs swapped in ``rfvga``, a third comparator loads the
@@ -248,7 +254,14 @@ The first cut met the faults below. Each is kept with its cause and fix in
        each path's common-mode gain multiplies every device's offset
      - Three attempts of the direct comparison, then the auto-zeroed
        detector (R13 to R17)
-     - ``detector-mismatch.md``
+     - "Detector thresholds under mismatch"
    * - Maximum-code gain of 0.8 dB at ss_hot, the Gm pair in triode
      - Tail reference from ``vref``, ``vcas`` a fixed drop below ``vdd``
-     - ``headroom-ss-hot.md``
+     - "Gain collapse hot at low supply"
+   * - Auto-zeroed detector still misses the threshold rows under mismatch
+     - Three recorded attempts; the rows stay pending with their figures
+     - "Auto-zeroed detector thresholds under mismatch"
+   * - Loop benches out of time on the extracted core
+     - ngspice's default relative tolerance in the loop decks, longer
+       time-outs
+     - "Loop benches out of time on the extracted core"
