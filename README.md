@@ -2,7 +2,7 @@
 
 gist-rfvga is a differential RF variable-gain amplifier for SKY130 with its own gain-control loop. It is placed between the LNA and the quadrature mixer of a zero-IF handheld broadcast-TV tuner and covers 470 to 862 MHz. A 5-bit code gives 32 gains in nominal 1.6 dB steps over 49.6 dB, so a strong adjacent channel cannot saturate the chain while a weak wanted channel keeps its gain.
 
-A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array, which passes a share of it to the 360 ohm poly loads and dumps the rest into the supply. The main and dump devices follow the ratio rule, so the share moves in eight steps of 1.6 dB. A squarer detector at the output and two clocked comparators tell the AGC logic whether the output lies above or below a window 4.8 dB wide, and the logic moves the code by one step per 20 MHz clock. A constant-gm beta-multiplier bias with start-up feeds every block.
+A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array, which passes a share of it to the 360 ohm poly loads and dumps the rest into the supply. The main and dump devices follow the ratio rule, so the share moves in eight steps of 1.6 dB. A squarer detector at the output and two clocked comparators, auto-zeroed in every clock, tell the AGC logic whether the output lies above or below a window 4.8 dB wide, and the logic moves the code by one step per 20 MHz clock. A constant-gm beta-multiplier bias with start-up feeds the detector and comparators, and a reference loop on `vref` sets the gain path's currents, so the load drop is a ratio of poly resistors times `vref`. The core (four Gm cells and the splitting array) is drawn in Magic.
 
 ```
             +--------+  g0..g3   +----------+  sp,sn   +-------------+  outp,outn
@@ -19,41 +19,48 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
       | kit   |<--------------| agc_ctrl |<------------------| comparators (clk)       |
       | bufs  |               |  (SV)    |<-- rssi1, rssi2    +-------------------------+
       +-------+               +----------+<-- clk, rst_n
-          bias: beta multiplier with start-up -> tail, vbg, vcas, detector biases
+          bias: beta multiplier with start-up -> detector, comparators
+                vref tail reference            -> Gm tails (vtail), vbg, vcas
 ```
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own loop and detector rows. Every figure comes from the schematic with transistors, junction areas and estimated wire loads, none from a model or an extracted layout. All figures are from the CI run of commit add7643 (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), which ended `SIGNOFF OPEN` after 1213 s on 8 cores. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit @@COMMIT@@ (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), which ended `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core after @@WALL@@ s on 8 cores. In that run the macro benches simulate the drawn core as extracted by Magic (transistors and capacitance, no wire resistance), and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.51 | 1.47 | 1.49 | met |
-| Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.79 | 1.79 | 1.85 | met |
-| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.41 to 2.11 | | | met |
-| Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 9.39 | 9.04 | 8.22 | met |
-| Highest noise figure at maximum code (dB) | at most 10 | 6.85 | 7.16 | 7.24 | met |
-| IIP3 at code 15 (dBm) | at least +5 | +29.5 | +28.6 | +30.1 | met |
-| IIP3 at code 31 (dBm), stretch | at least -8 | +3.6 | +2.9 | +3.8 | met |
-| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -7.15/+6.49 | -7.00/+6.78 | -9.44/+8.22 | missed, pending |
-| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -9.39/+9.91 | -9.08/+9.34 | -11.20/+11.51 | missed, pending |
-| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | -4.55 | -4.31 | -7.31 | missed, pending |
-| Settling after a 30 dB step (cycles) | at most 40 | 32 | 29 | 32 | met |
-| Code changes after settling | 0 | 0 | 0 | 0 | met |
-| Supply current at 1.8 V (mA) | at most 7 | 3.83 | | | met |
-| Bias settling after a 1 us and a 100 us ramp (us) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
-| Beta-multiplier loop gain peak (dB) | at most -2 | -5.29 | -5.48 | -5.12 | met |
-| Code changes with an RSSI trip inside the window | 0 | 0 | | | met |
-| Code changes with two carriers 5 MHz apart | 0 | 0 | | | met |
-| Detector swing at the low threshold (mV) | at least 40 | 86.6 | 48.4 | 50.8 | met |
-| Detector error 75 ns after a common-mode step (dB) | +-0.3 | -0.0005 | -0.0063 | +0.0009 | met |
-| Model against transistors, logic bench, reset test, flow | | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | State |
+|---|---|---|---|---|---|---|
+| Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.31 | 1.28 | 1.37 | 1.42 | met |
+| Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.86 | 1.87 | 1.86 | 1.83 | met |
+| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.22 to 1.89 | | | | met |
+| Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 9.20 | 9.62 | 8.06 | 8.13 | met |
+| Highest noise figure at maximum code (dB) | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | met |
+| IIP3 at code 15 (dBm) | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | met |
+| IIP3 at code 31 (dBm), stretch | at least -8 | +5.9 | +5.0 | +6.9 | +4.7 | met |
+| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.65/+1.94 | -1.95/+3.10 | -2.07/+2.23 | -0.98/+2.79 | missed at ss_cold and ss_hot, pending |
+| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -2.37/+2.81 | -2.29/+3.51 | -3.39/+4.01 | -1.81/+3.78 | missed, pending |
+| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 2.24 | 1.90 | 0.99 | 2.27 | missed, pending |
+| Settling after a 30 dB step (cycles) | at most 40 | @@S_TT@@ | @@S_SC@@ | @@S_FH@@ | @@S_SH@@ | @@S_STATE@@ |
+| Code changes after settling | 0 | @@H_TT@@ | @@H_SC@@ | @@H_FH@@ | @@H_SH@@ | @@H_STATE@@ |
+| Supply current at 1.8 V (mA) | at most 7 | 3.61 | | | | met |
+| Bias settling after a 1 us and a 100 us ramp (us) | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | met |
+| Beta-multiplier loop gain peak (dB) | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | met |
+| Tail reference loop phase margin (deg), project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | met |
+| Code changes with an RSSI trip inside the window | 0 | @@R_TT@@ | | | | @@R_STATE@@ |
+| Code changes with two carriers 5 MHz apart | 0 | @@T_TT@@ | | | | @@T_STATE@@ |
+| Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 64.7 | 63.2 | 36.0 | 37.9 | met |
+| Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | -0.002 | -0.001 | -0.006 | -0.003 | met |
+| Largest fine-step deviation from 1.6 dB, drawn core alone, codes 24 to 31 (dB) | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | met |
+| Model against transistors, logic bench, reset test, flow | | | | | | not built, pending |
 
-The gain against code and the closed-loop step, both from the tt runs of that CI run, are plotted below (`make plots`, from `scripts/plot_results.py`).
+The core's own sign-off (`signoff/vga_core.toml`) in the same run passed DRC in KLayout and Magic, LVS in netgen and the capacitance extraction, and caught the planted layout fault on LVS. The drawn core is 25,742 um2 with 2.5 pF of extracted wiring capacitance.
+
+The gain against code and the closed-loop step, both from the tt runs of that CI run, are plotted below (`make plots`, from `scripts/plot_results.py`), with the drawn core (`make layout_png`).
 
 ![Gain and step against code at 600 MHz](doc/gain_sweep.png)
 
 ![Gain code and detector flags through the 30 dB step](doc/agc_step.png)
+
+![Drawn vga_core](doc/layout_vga_core.png)
 
 ## 2. Ports
 
@@ -67,10 +74,10 @@ The analog macro `rfvga` (`cells/rfvga.spice`) has the ports below. Levels in dB
 | `csel0` to `csel3` | in | `vdig` | coarse select, one-hot, bit k enables the Gm cell at -12.8 x (3 - k) dB |
 | `fsel1` to `fsel7` | in | `vdig` | fine select, thermometer, bit k steers main device k to the load |
 | `clk` | in | `vdig` | 20 MHz comparator clock, decisions on the falling edge |
-| `vref` | in | analog | detector reference, 1.2 V through 1 kohm |
+| `vref` | in | analog | 1.2 V through 1 kohm; the detector's reference, and the reference of the gain path's currents (at code 31 the load drop is 0.41 `vref`) |
 | `det_hi`, `det_lo` | out | analog | output above the high threshold (-4.0 dBm), output below the low threshold (-8.8 dBm) |
 
-The logic `agc_ctrl` (`rtl/agc_ctrl.sv`) is a separate block on `vdig`, described in `doc/logic.md`. Gain code c is coarse c >> 3 and fine c & 7, and reset selects code 31, the maximum gain.
+The logic `agc_ctrl` (`rtl/agc_ctrl.sv`) is a separate block on `vdig`, described in the document "AGC logic". Gain code c is coarse c >> 3 and fine c & 7, and reset selects code 31, the maximum gain.
 
 ## 3. Files
 
@@ -80,25 +87,35 @@ The design is kept in the files below.
 |---|---|
 | `cells/` | one subcircuit a file: `atten`, `gm_cell`, `split_array`, `vga_core`, `detector`, `comparator`, `bias`, and the top `rfvga` |
 | `rtl/` | `agc_ctrl.sv` and its cosimulation wrapper `agc_cosim.v` |
+| `layout/` | `vga_core.tcl`, the Magic script that draws the core from the kit's device generators, and the script of its picture |
 | `benches/` | plain ngspice testbenches, one a figure group |
-| `scripts/` | measurements that turn waveforms into figures |
+| `scripts/` | measurements that turn waveforms into figures, and the plot script |
 | `tests/` | pytest tests of the measurements and the logic, with their cases |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, logic description and design notes |
+| `signoff/` | sign-off configurations of the macro and the core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs outside CI |
+| `doc/` | design review, crossing runs, logic description and design notes |
 
 ## 4. Use
 
-The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list.
+The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, KLayout, Python 3, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list. The Python packages of the tests and plots (`requirements.txt`) are installed into `build/pydeps` by the targets that need them.
 
-Two commands do all the set-up. The first builds the logic library and runs the closed-loop step at tt, and the second builds the same library and passes the tests.
+Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (about @@AGC_MIN@@ minutes on one core), and the second builds the same library, installs the Python packages and passes the tests.
 
 ```
 make agc_step
 make test
 ```
 
-`make signoff` runs the whole sign-off of `signoff/rfvga.toml`, which is what CI runs (`.ci/run`). It prints the rows and their figures and leaves `build/signoff/rfvga/report.json`.
+The other targets are these:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws `vga_core` into `build/layout/vga_core.gds` (Magic in batch, about 10 s) |
+| `make layout_png` | writes the committed picture `doc/layout_vga_core.png` from that GDS |
+| `make signoff` | the whole sign-off of `signoff/vga_core.toml` and then `signoff/rfvga.toml`, which is what CI runs (`.ci/run`); it leaves `build/signoff/NAME/report.json` |
+| `make crossings` | the crossing runs outside CI, recorded in the document "gist-rfvga crossing runs" |
+| `make plots` | the two result plots from the tt runs of the last `make signoff` |
 
 ## 5. Open items
 
-Every row not met and every part not built yet stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.1 is the whole circuit at typical with the loop closed. The drawn core, the real-number model, the logic bench, reset test and flow, the datasheet and the crossing runs come in later releases.
+Every row not met and every part not built yet stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.2 added the ss_hot corner, the headroom fix of the gain path, the auto-zeroed detector and the drawn core. The threshold rows still miss under mismatch after three recorded attempts of the auto-zeroed detector (see the note "Auto-zeroed detector thresholds under mismatch"). The real-number model, the logic bench, reset test and flow, and the datasheet come in the next release.

@@ -11,3 +11,11 @@ Since the core carries its layout key, every macro bench simulates the extracted
 ## Fix
 
 The three loop decks set ngspice's default reltol of 1e-3 in their control sections, which took the scratch run to 483 s; the code-31 gain the deck measures moved by 0.0001 dB. A maximum step of 100 ps instead of 50 ps saved 13 % more in a second scratch run but was not adopted, to keep 33 points a period of the 600 MHz tone. The time-outs stand at about 1.5 times the expected run: 100 minutes for `agc_step` and 50 for the other two. The gain, noise, distortion, threshold and bias benches keep the project's 1e-4.
+
+## Second failure
+
+The fix was too small. In the CI run at eec774a (clean clone, 2026-12-22) the loop runs ran side by side with each other and, for the first hour, with a `make agc_step` on a second fresh clone. `agc_two_carrier` finished in 43 minutes and met its row (0 code changes), but `agc_rssi` did not finish in 50 minutes, and the `make agc_step` clone did not finish in 100 minutes (92 minutes of processor time). A loop run there needs about 16 minutes a microsecond against the 10 of the scratch runs, which had three runs on the machine and stopped 0.1 us after the step, before the loop starts to move.
+
+## Second fix
+
+The time-outs now stand at about 1.5 times 16 minutes a microsecond: 160 minutes for `agc_step`, 80 for `agc_rssi` and 70 for `agc_two_carrier`. They have not yet been run to the end. Two scratch copies of the tt run to 1.0 us (0.5 us past the step) took 1198 s with a 50 ps maximum step and 1035 s with 100 ps, with the same code-31 gain; the longer step is kept in reserve.
