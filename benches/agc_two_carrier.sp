@@ -37,11 +37,12 @@ Vrs1 rssi1 0 0
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-* The extracted core's thousand unit devices make the loop runs five times
-* longer than on the schematic. Code decisions sit 1.4 dB inside the window, so
-* ngspice's default relative tolerance serves here and cuts the run by a fifth;
-* the project's 1e-4 stays for the gain, noise and distortion figures. At tt the
-* code-31 gain of this deck moved by 0.0001 dB between the two (scratch run).
+* With the extracted core's thousand unit devices and the auto-zeroed detector
+* a loop run takes over ten times as long as agc_step's 9 minutes in release
+* 0.1. Code decisions sit 1.4 dB inside the window, so ngspice's default
+* relative tolerance serves here; it cut a scratch copy of the agc_step run by
+* a fifth, and moved its code-31 gain by 0.0001 dB. The project's 1e-4 stays
+* for the gain, noise and distortion figures.
 option reltol=1e-3
 
 * maximum-code gain from the source

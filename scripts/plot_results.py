@@ -42,7 +42,7 @@ def plot_gain(gains, out):
     lower.set_xlabel("gain code")
     lower.set_ylim(0, 3)
     lower.grid(True, alpha=0.3)
-    figure.suptitle("Gain at 600 MHz, tt, schematic")
+    figure.suptitle("Gain at 600 MHz, tt, extracted core")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

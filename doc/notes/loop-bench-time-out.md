@@ -14,7 +14,7 @@ The three loop decks set ngspice's default reltol of 1e-3 in their control secti
 
 ## Second failure
 
-The fix was too small. In the CI run at eec774a (clean clone, 2026-12-22) the loop runs ran side by side with each other and, for the first hour, with a `make agc_step` on a second fresh clone. `agc_two_carrier` finished in 43 minutes and met its row (0 code changes), but `agc_rssi` did not finish in 50 minutes, and the `make agc_step` clone did not finish in 100 minutes (92 minutes of processor time). A loop run there needs about 16 minutes a microsecond against the 10 of the scratch runs, which had three runs on the machine and stopped 0.1 us after the step, before the loop starts to move.
+The fix was too small. In the CI run at eec774a (clean clone, 2026-12-22) the loop runs ran side by side with each other and, for the first hour, with a `make agc_step` on a second fresh clone. `agc_two_carrier` finished in 43 minutes and met its row (0 code changes), but `agc_rssi` did not finish in 50 minutes, `agc_step` did not finish in 100 minutes at any corner (97 minutes of processor time), and the `make agc_step` clone did not finish in 100 minutes either (92 minutes of processor time). The run took 10128 s. A loop run there needs about 16 minutes a microsecond against the 10 of the scratch runs, which had three runs on the machine and stopped 0.1 us after the step, before the loop starts to move.
 
 ## Second fix
 
