@@ -46,10 +46,12 @@ $(PYDEPS)/.installed: requirements.txt
 # ------------------------------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/vga_core.gds
+CORE_RAW   := build/layout/vga_core_merged_raw.spice
+CORE_SIM   := build/layout/vga_core_sim.spice
 
 .PHONY: layout layout_png
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(CORE_SIM)
 
 # Magic stays at its prompt after a script error, so stdin is closed and the
 # GDS is removed first and checked afterwards.
@@ -59,6 +61,15 @@ $(LAYOUT_GDS): layout/vga_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_core.tcl \
 		> build/layout/magic.log 2>&1 < /dev/null || (tail -20 build/layout/magic.log; exit 1)
 	@test -f $@ || (tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1)
+
+# Simulation netlist of the drawn core: capacitance extracted, unit fingers
+# merged, the schematic's port order (signoff matches it to the schematic).
+$(CORE_SIM): $(LAYOUT_GDS) layout/vga_core_extract.tcl scripts/core_netlist.py cells/vga_core.spice
+	rm -f $(CORE_RAW) $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_core_extract.tcl \
+		> build/layout/extract.log 2>&1 < /dev/null || (tail -20 build/layout/extract.log; exit 1)
+	@test -f $(CORE_RAW) || (tail -20 build/layout/extract.log; echo "magic wrote no $(CORE_RAW)"; exit 1)
+	$(PYTHON) scripts/core_netlist.py $(CORE_RAW) cells/vga_core.spice $@
 
 # README picture of the drawn core, committed
 layout_png: $(LAYOUT_GDS)

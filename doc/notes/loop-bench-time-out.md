@@ -19,3 +19,11 @@ The fix was too small. In the CI run at eec774a (clean clone, 2026-12-22) the lo
 ## Second fix
 
 The time-outs now stand at about 1.5 times 16 minutes a microsecond: 160 minutes for `agc_step`, 80 for `agc_rssi` and 70 for `agc_two_carrier`. They have not yet been run to the end. Two scratch copies of the tt run to 1.0 us (0.5 us past the step) took 1198 s with a 50 ps maximum step and 1035 s with 100 ps, with the same code-31 gain; the longer step is kept in reserve.
+
+## Third failure
+
+The CI run of 3e8ab4b did not finish within CI's 7200 s: with the 160-minute time-out one `agc_step` run alone is longer than CI's limit. Magic's extraction as sign-off writes it holds every unit finger as a device, 1,075 in all, where the architecture's budget for `agc_step` is 200 MOSFETs for the whole macro. A scratch copy of the tt loop run to 0.6 us took 68 s with the schematic core and over 6 minutes with the finger-by-finger netlist.
+
+## Third fix
+
+The macro benches simulate the project's own extraction of the drawn core (`make layout`: layout/vga_core_extract.tcl, then scripts/core_netlist.py). Magic flattens the core, extracts capacitance only with every coupling kept, and merges the fingers that share all four nets into one device with `m` units, 128 devices in all. Each merged device also gets `mult` equal to `m`, because the kit's models take mismatch as 1/sqrt(l w mult): with `m` alone, all fingers of a device would get one draw. Sign-off matches this netlist to the schematic (LVS, 125 devices and 25 ports) before any bench uses it. The same scratch run took 79 s with it, and its code-31 gain was 10.3928 dB against 10.3917 dB finger by finger. Alone on the machine at tt (signoff sim, 2026-12-22), `agc_step` took 14.4 minutes and settled in 32 cycles with no code change after, `agc_rssi` took 6.5 minutes with no code change, and `gain_sweep` and `two_tone` gave the same steps (1.31 and 1.86 dB) and IIP3 (+32.2 dBm) as the CI run at eec774a. The time-outs are back to 45 minutes for `agc_step` and 30 for the other two.
