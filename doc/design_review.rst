@@ -262,6 +262,8 @@ own notes there, with cause and fix.
      - Three recorded attempts; the rows stay pending with their figures
      - "Auto-zeroed detector thresholds under mismatch"
    * - Loop benches out of time on the extracted core
-     - ngspice's default relative tolerance in the loop decks, longer
-       time-outs
-     - "Loop benches out of time on the extracted core"
+     - ngspice's default relative tolerance in the loop decks, then the
+       project's own extraction with the unit fingers merged (128 devices
+       against 1,075) and each merged device's mismatch kept
+     - "Loop benches out of time on the extracted core"; CI run at 67647ec,
+       1402 s

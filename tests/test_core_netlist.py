@@ -2,6 +2,8 @@
 # test_core_netlist.py  tests of scripts/core_netlist.py
 # ------------------------------------------------------------------------------
 
+import pytest
+
 from conftest import CASES
 
 
@@ -29,31 +31,16 @@ def test_known_answer(run_script, tmp_path):
     assert "3 devices" in result.stdout
 
 
-def test_bad_multiplier_fails(run_script, tmp_path):
-    result, out = run_case(run_script, tmp_path, "core_raw_bad_multiplier.spice")
+@pytest.mark.parametrize("raw, message", [
+    ("core_raw_bad_multiplier.spice", "multiplier '3x'"),
+    ("core_raw_no_vdd.spice",         "ports vdd are no net"),
+    ("core_raw_no_ends.spice",        "found 1 and 0"),
+    ("core_raw_absent.spice",         "no such file"),
+])
+def test_bad_extraction_fails(run_script, tmp_path, raw, message):
+    result, out = run_case(run_script, tmp_path, raw)
     assert result.returncode == 1
-    assert "multiplier '3x'" in result.stderr
-    assert not out.exists()
-
-
-def test_missing_port_fails(run_script, tmp_path):
-    result, out = run_case(run_script, tmp_path, "core_raw_no_vdd.spice")
-    assert result.returncode == 1
-    assert "ports vdd are no net" in result.stderr
-    assert not out.exists()
-
-
-def test_missing_ends_fails(run_script, tmp_path):
-    result, out = run_case(run_script, tmp_path, "core_raw_no_ends.spice")
-    assert result.returncode == 1
-    assert "found 1 and 0" in result.stderr
-    assert not out.exists()
-
-
-def test_missing_file_fails(run_script, tmp_path):
-    result, out = run_case(run_script, tmp_path, "core_raw_absent.spice")
-    assert result.returncode == 1
-    assert "no such file" in result.stderr
+    assert message in result.stderr
     assert not out.exists()
 
 

@@ -25,13 +25,13 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit eec774a (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), which ended `SIGNOFF FAIL` for the macro, because `agc_step` and `agc_rssi` ran out of their time-outs, and `SIGNOFF PASS` for the core, after 10128 s on 8 cores. The time-outs have since been raised, and no CI run has been made with them yet. In that run the macro benches simulate the drawn core as extracted by Magic (transistors and capacitance, no wire resistance), and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 67647ec (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), which ended `SIGNOFF OPEN` for the macro, with only the rows of `signoff/pending` failing, and `SIGNOFF PASS` for the core, after 1402 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | State |
 |---|---|---|---|---|---|---|
 | Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.31 | 1.28 | 1.37 | 1.42 | met |
 | Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.86 | 1.87 | 1.86 | 1.83 | met |
-| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.22 to 1.89 | | | | met |
+| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.24 to 1.91 | | | | met |
 | Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 9.20 | 9.62 | 8.06 | 8.13 | met |
 | Highest noise figure at maximum code (dB) | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | met |
 | IIP3 at code 15 (dBm) | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | met |
@@ -39,13 +39,13 @@ The table below gives the figures of the specification's rows and of the project
 | High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.65/+1.94 | -1.95/+3.10 | -2.07/+2.23 | -0.98/+2.79 | missed at ss_cold and ss_hot, pending |
 | Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -2.37/+2.81 | -2.29/+3.51 | -3.39/+4.01 | -1.81/+3.78 | missed, pending |
 | Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 2.24 | 1.90 | 0.99 | 2.27 | missed, pending |
-| Settling after a 30 dB step (cycles) | at most 40 | no value | no value | no value | no value | not measured: the run did not finish in its 100 minutes |
-| Code changes after settling | 0 | no value | no value | no value | no value | not measured, as above |
+| Settling after a 30 dB step (cycles) | at most 40 | 32 | 29 | 32 | 29 | met |
+| Code changes after settling | 0 | 0 | 0 | 0 | 0 | met |
 | Supply current at 1.8 V (mA) | at most 7 | 3.61 | | | | met |
 | Bias settling after a 1 us and a 100 us ramp (us) | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | met |
 | Beta-multiplier loop gain peak (dB) | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | met |
 | Tail reference loop phase margin (deg), project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | met |
-| Code changes with an RSSI trip inside the window | 0 | no value | | | | not measured: the run did not finish in its 50 minutes |
+| Code changes with an RSSI trip inside the window | 0 | 0 | | | | met |
 | Code changes with two carriers 5 MHz apart | 0 | 0 | | | | met |
 | Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 64.7 | 63.2 | 36.0 | 37.9 | met |
 | Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | -0.002 | -0.001 | -0.006 | -0.003 | met |
@@ -54,7 +54,7 @@ The table below gives the figures of the specification's rows and of the project
 
 The core's own sign-off (`signoff/vga_core.toml`) in the same run passed DRC in KLayout and Magic, LVS in netgen and the capacitance extraction, and caught the planted layout fault on LVS. The drawn core is 25,742 um2 with 2.5 pF of extracted wiring capacitance.
 
-The gain against code below is from the tt run of that CI run (`make plots`, from `scripts/plot_results.py`). The closed-loop step is still the plot from the tt run of the CI run of commit add7643 (release 0.1: schematic core, first detector), because `agc_step` gave no trace in the later run. The picture of the drawn core comes from `make layout_png`.
+The gain against code below is from the tt run of that CI run (`make plots`, from `scripts/plot_results.py`). The closed-loop step is from the tt run of `agc_step` in the same CI run. The picture of the drawn core comes from `make layout_png`.
 
 ![Gain and step against code at 600 MHz](doc/gain_sweep.png)
 
@@ -99,7 +99,7 @@ The design is kept in the files below.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, KLayout, Python 3, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list. The Python packages of the tests and plots (`requirements.txt`) are installed into `build/pydeps` by the targets that need them.
 
-Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (over 90 minutes of processor time: on a fresh clone with an empty HOME at eec774a it ran out of its 100-minute time-out, which is now 160 minutes; see the note "Loop benches out of time on the extracted core"), and the second builds the same library, installs the Python packages and passes the tests.
+Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (444 s on a fresh clone of 67647ec with an empty HOME, 2026-12-22: 32 cycles, no code change after; see the note "Loop benches out of time on the extracted core" for why it was once much longer), and the second builds the same library, installs the Python packages and passes the tests.
 
 ```
 make agc_step
@@ -110,7 +110,7 @@ The other targets are these:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws `vga_core` into `build/layout/vga_core.gds` (Magic in batch, about 10 s) |
+| `make layout` | draws `vga_core` into `build/layout/vga_core.gds` and extracts the simulation netlist `build/layout/vga_core_sim.spice` (Magic in batch, about 15 s) |
 | `make layout_png` | writes the committed picture `doc/layout_vga_core.png` from that GDS |
 | `make signoff` | the whole sign-off of `signoff/vga_core.toml` and then `signoff/rfvga.toml`, which is what CI runs (`.ci/run`); it leaves `build/signoff/NAME/report.json` |
 | `make crossings` | the crossing runs outside CI, recorded in the document "gist-rfvga crossing runs" |
@@ -118,4 +118,4 @@ The other targets are these:
 
 ## 5. Open items
 
-Every row not met and every part not built yet stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.2 added the ss_hot corner, the headroom fix of the gain path, the auto-zeroed detector and the drawn core. The threshold rows still miss under mismatch after three recorded attempts of the auto-zeroed detector (see the note "Auto-zeroed detector thresholds under mismatch"). In the last CI run the loop benches on the extracted core ran out of their time-outs, so the settling, hunting and RSSI rows gave no value; the time-outs are raised and have not yet been run to the end. The real-number model, the logic bench, reset test and flow, and the datasheet come in the next release.
+Every row not met and every part not built yet stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.2 added the ss_hot corner, the headroom fix of the gain path, the auto-zeroed detector and the drawn core. The threshold rows still miss under mismatch after three recorded attempts of the auto-zeroed detector (see the note "Auto-zeroed detector thresholds under mismatch"). The real-number model, the logic bench, reset test and flow, and the datasheet come in the next release.

@@ -27,3 +27,5 @@ The CI run of 3e8ab4b did not finish within CI's 7200 s: with the 160-minute tim
 ## Third fix
 
 The macro benches simulate the project's own extraction of the drawn core (`make layout`: layout/vga_core_extract.tcl, then scripts/core_netlist.py). Magic flattens the core, extracts capacitance only with every coupling kept, and merges the fingers that share all four nets into one device with `m` units, 128 devices in all. Each merged device also gets `mult` equal to `m`, because the kit's models take mismatch as 1/sqrt(l w mult): with `m` alone, all fingers of a device would get one draw. Sign-off matches this netlist to the schematic (LVS, 125 devices and 25 ports) before any bench uses it. The same scratch run took 79 s with it, and its code-31 gain was 10.3928 dB against 10.3917 dB finger by finger. Alone on the machine at tt (signoff sim, 2026-12-22), `agc_step` took 14.4 minutes and settled in 32 cycles with no code change after, `agc_rssi` took 6.5 minutes with no code change, and `gain_sweep` and `two_tone` gave the same steps (1.31 and 1.86 dB) and IIP3 (+32.2 dBm) as the CI run at eec774a. The time-outs are back to 45 minutes for `agc_step` and 30 for the other two.
+
+In the CI run at 67647ec (clean clone, empty HOME, 2026-12-22) the whole of `.ci/run` took 1402 s. `agc_step` settled in 32 cycles at tt and ff_hot and 29 at ss_cold and ss_hot with no code change after, and `agc_rssi` and `agc_two_carrier` gave no code change; all loop runs finished within their time-outs.
