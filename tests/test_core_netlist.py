@@ -44,8 +44,13 @@ def test_bad_extraction_fails(run_script, tmp_path, raw, message):
     assert not out.exists()
 
 
-def test_schematic_without_subckt_fails(run_script, tmp_path):
-    result, out = run_case(run_script, tmp_path, "core_raw_small.spice",
-                           schematic="core_raw_absent.spice")
+@pytest.mark.parametrize("schematic, message", [
+    ("core_raw_absent.spice", "core_raw_absent.spice"),
+    ("core_raw_small.spice",  "has no ports"),
+    ("README.md",             "no .subckt line"),
+])
+def test_bad_schematic_fails(run_script, tmp_path, schematic, message):
+    result, out = run_case(run_script, tmp_path, "core_raw_small.spice", schematic=schematic)
     assert result.returncode == 1
+    assert message in result.stderr
     assert not out.exists()
