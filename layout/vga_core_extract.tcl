@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 # The macro benches simulate this netlist. The core is drawn as about a
 # thousand unit fingers; simulated finger by finger, a 0.6 us loop run took
-# over 6 minutes against 68 s with the schematic (2026-12-22). The fingers of one device share
-# all four nets, so ext2spice merges them into one device with m units; the
-# wiring capacitance is extracted as drawn. scripts/core_netlist.py then gives
+# over 6 minutes against 68 s with the schematic (2026-12-22). The fingers of
+# one device share all four nets, so ext2spice merges them into one device
+# with m units; the wiring capacitance is extracted as drawn. scripts/core_netlist.py then gives
 # the subcircuit the schematic's port order and each merged device its mult,
 # which scales the kit's mismatch as m independent units.
 
