@@ -76,6 +76,14 @@ layout_png: $(LAYOUT_GDS)
 	klayout -zz -r layout/vga_core_png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/layout_vga_core.png
 
 # ------------------------------------------------------------------------------
+# Logic through the stock flow
+# ------------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	bash flow/logic_flow.sh
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test: cosim pydeps
@@ -114,4 +122,4 @@ plots: pydeps
 		build/signoff/rfvga/spec/agc_step/tt/agc_trace.txt
 
 clean:
-	rm -rf build/cosim build/tests
+	rm -rf build/cosim build/tests build/flow

@@ -45,6 +45,10 @@ setplot noise1
 let factor = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * op1.kelvin * 100))
 let highest = vecmax(factor)
 echo "nf_max_db = $&highest"
+
+* curve for the datasheet
+set wr_singlescale
+wrdata nf_band.txt factor
 .endc
 
 .end

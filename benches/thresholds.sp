@@ -151,6 +151,10 @@ if broken = 0
   echo "high_err_db = $&high_err"
   echo "low_err_db = $&low_err"
   echo "window_db = $&window"
+  let high_vpk = vpk_high * 10^(high_err / 20)
+  let low_vpk  = vpk_low * 10^(low_err / 20)
+  echo "high_vpk = $&high_vpk"
+  echo "low_vpk = $&low_vpk"
 else
   echo "a transient stopped early, no figures"
 end
