@@ -115,10 +115,29 @@ def compare(transistor, model):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def inline(lines):
+    """Project files named by .include from the root, copied in, so that
+    ngspice can run in the run folder and leave its own files there."""
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            path = ROOT / match.group(1)
+            if not path.is_file():
+                raise ModelError(f"included file {match.group(1)} not found")
+            out += inline(path.read_text().splitlines())
+        else:
+            out.append(line)
+    return out
+
+
 def deck(source, header, netlist):
     """The source deck with the header and netlist included after its title."""
     lines = Path(source).read_text().splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *inline(lines[1:])]) + "\n"
 
 
 def start_ngspice(folder, name, text):
@@ -126,7 +145,7 @@ def start_ngspice(folder, name, text):
     path.write_text(text)
     # ngspice's notes on stderr would land inside the echoed lines
     logs = (open(folder / f"{name}.log", "w"), open(folder / f"{name}.err", "w"))
-    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=ROOT, stdout=logs[0],
+    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=logs[0],
                                stderr=logs[1], stdin=subprocess.DEVNULL)
     return process, logs
 
@@ -147,12 +166,12 @@ def run_model(folder, params_path):
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
                                   str(ROOT / "model" / "model_tb.sv"),
                                   str(ROOT / "model" / "rfvga_model.sv")],
-                                 capture_output=True, text=True)
+                                 capture_output=True, text=True, cwd=folder)
     if compile_run.returncode != 0:
         raise ModelError(f"iverilog failed:\n{compile_run.stderr}")
     run = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}",
                           f"+band={folder / 'band.txt'}", f"+detector={folder / 'detector.txt'}"],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
         raise ModelError("the model run failed, see model.log")

@@ -78,6 +78,21 @@ def test_read_figures():
         model_bench.read_figures("high_vpk = 0.2\nlow_vpk = inf\n", ("high_vpk", "low_vpk"))
 
 
+def test_deck_inlines_project_includes():
+    text = model_bench.deck(ROOT / "model" / "gain_table.sp", "/abs/header.spice", "/abs/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("* gain_table.sp")
+    assert lines[1:3] == [".include /abs/header.spice", ".include /abs/cells.spice"]
+    assert any(line.startswith(".subckt rfvga") for line in lines)
+    assert not [line for line in lines if line.lower().startswith(".include") and "/abs/" not in line]
+
+
+def test_deck_missing_include(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\n.include benches/no_such_file.inc\n.end\n")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.deck(tmp_path / "deck.sp", "/abs/header.spice", "/abs/cells.spice")
+
+
 # ------------------------------------------------------------------------------
 # Parameters and comparison
 # ------------------------------------------------------------------------------
