@@ -116,10 +116,9 @@ crossings: cosim layout
 		--corner $(CROSS_CORNERS) --out build/crossings/benches \
 		| tee build/crossings/benches.txt
 
-# README plots from the tt runs of the last whole sign-off
+# Datasheet plots from the last whole sign-off
 plots: pydeps
-	PYTHONPATH=$(CURDIR)/$(PYDEPS) $(PYTHON) scripts/plot_results.py build/signoff/rfvga/spec/gain_sweep/tt/run.log \
-		build/signoff/rfvga/spec/agc_step/tt/agc_trace.txt
+	PYTHONPATH=$(CURDIR)/$(PYDEPS) $(PYTHON) scripts/plot_results.py build/signoff/rfvga doc
 
 clean:
 	rm -rf build/cosim build/tests build/flow

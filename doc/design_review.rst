@@ -15,7 +15,8 @@ its severity, the change made, and the bench or test that covers it. A second
 set of cases (C1 to C4) came from a later reading of the plan and the
 specification. The auto-zeroed detector and the ss_hot corner were reviewed
 in the same way (section 3, R13 to R18). Faults found while building are
-listed in section 4, and each has a note in ``doc/notes``.
+listed in section 4, and each has a note in ``doc/notes``. Section 5 lists
+the planted faults with the check that catches each.
 
 Severity is *high* where a limit of the specification fails, *medium* where a
 figure loses its margin or a bench cannot judge its row, and *low* where only
@@ -267,3 +268,43 @@ own notes there, with cause and fix.
        against 1,075) and each merged device's mismatch kept
      - "Loop benches out of time on the extracted core"; CI run at 67647ec,
        1402 s
+   * - Model gain table unreadable at ss_cold, an ngspice note on standard
+       error inside an echoed line
+     - Output and error kept apart, the reader rejects such a line
+     - "Model gain table broken by an ngspice note"
+   * - Model bench left ``bsim4v5.out`` in the project root
+     - Included project files copied into the decks, ngspice run in the run
+       folder
+     - "ngspice files in the project root"
+   * - Ratio-rule fault in the schematic alone gave no figure, because the
+       drawn core no longer matched it
+     - The slip is made in the schematic and the placement table alike, and
+       the core is drawn again under the fault
+     - "Ratio-rule fault rejected by sign-off"
+   * - Hold slack of the logic 4 ps under the flow's 0.1 ns margin
+     - Margin of 0.2 ns
+     - "Hold slack short of the flow's margin"
+
+5. Planted faults
+=================
+
+Each planted fault is a patch that sign-off applies to a copy of the project.
+The table gives the check that must fail under it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Patch
+     - Slip
+     - Check that catches it
+   * - ``tests/faults/no_startup.patch``
+     - Start-up devices of the beta multiplier left out
+     - ``startup`` row (``bias_startup``), macro
+   * - ``tests/faults/ratio_rule_dump.patch``
+     - Dump devices Mb1 and Mb7 trade sizes (13 and 4 units), schematic and
+       layout alike
+     - ``model_step_max`` row (``model``), macro
+   * - ``tests/faults/swapped_ma7_unit.patch``
+     - One Ma7 unit of the drawn core placed as an Mb7 unit
+     - LVS of ``vga_core``

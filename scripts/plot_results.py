@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_results.py  README plots from a sign-off run folder
+# plot_results.py  datasheet plots from a sign-off run folder
 # ------------------------------------------------------------------------------
-"""Draw doc/gain_sweep.png and doc/agc_step.png from the run folders of a
-signoff run (or signoff sim): the gain_sweep log at tt and the agc_step trace
-at tt. Usage: python3 scripts/plot_results.py GAIN_SWEEP_LOG AGC_TRACE"""
+"""Usage: python3 scripts/plot_results.py SIGNOFF_FOLDER [OUT_FOLDER]
 
+SIGNOFF_FOLDER is build/signoff/rfvga of a whole sign-off run. Every file the
+plots need must be there, or the script stops without writing any plot."""
+
+import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -15,20 +18,86 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-GAIN = re.compile(r"^gain_db_c(\d+)\s*=\s*(\S+)\s*$")
+CORNERS     = ["tt", "ss_cold", "ff_hot", "ss_hot"]
+GAIN        = re.compile(r"^gain_db_c(\d+)\s*=\s*(\S+)\s*$")
+TABLE       = re.compile(r"^transistor_gain\s+(\d+)\s+(\d+)\s+(\S+)\s*$")
+FIGURE      = re.compile(r"^(\w+) = (\S+)\s*$")
+HIGH_DBM    = 10 * math.log10(0.2 ** 2 / 0.1)
+LOW_DBM     = 10 * math.log10(0.115 ** 2 / 0.1)
+DPI         = 90
 
 
-def read_gains(path):
+def dbm(vpk):
+    return 10 * math.log10(vpk ** 2 / 0.1)
+
+
+def need(path):
+    if not path.is_file():
+        raise SystemExit(f"plot_results: missing {path}")
+    return path
+
+
+def figures(path):
+    return {match.group(1): float(match.group(2))
+            for match in map(FIGURE.match, need(path).read_text().splitlines()) if match}
+
+
+def finish(figure, title, out):
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+def read_sweep(path):
     gains = {}
-    for line in Path(path).read_text().splitlines():
+    for line in need(path).read_text().splitlines():
         match = GAIN.match(line)
         if match:
             gains[int(match.group(1))] = float(match.group(2))
     if sorted(gains) != list(range(32)):
-        raise SystemExit(f"{path}: expected gain_db_c0 to gain_db_c31")
+        raise SystemExit(f"plot_results: {path} lacks gain_db_c0 to gain_db_c31")
     return np.array([gains[code] for code in range(32)])
 
 
+def read_table(path):
+    table = {}
+    for line in need(path).read_text().splitlines():
+        match = TABLE.match(line)
+        if match:
+            table[int(match.group(1)), int(match.group(2))] = float(match.group(3))
+    if len(table) != 96:
+        raise SystemExit(f"plot_results: {path} holds {len(table)} of 96 gains")
+    return table
+
+
+def read_band(path):
+    data = np.loadtxt(need(path), comments="#")
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise SystemExit(f"plot_results: {path} is not a code, frequency, gain table")
+    return data
+
+
+def read_threshold_rows(path):
+    rows = {}
+    with open(need(path)) as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] in ("th_high", "th_low"):
+                corner = row["where"].split(",")[0]
+                rows.setdefault((row["row"], corner), []).append(float(row["value"]))
+    for name in ("th_high", "th_low"):
+        for corner in CORNERS:
+            if len(rows.get((name, corner), [])) != 2:
+                raise SystemExit(f"plot_results: {path} lacks the 3 sigma pair of {name} at {corner}")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
 def plot_gain(gains, out):
     codes = np.arange(32)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -42,15 +111,59 @@ def plot_gain(gains, out):
     lower.set_xlabel("gain code")
     lower.set_ylim(0, 3)
     lower.grid(True, alpha=0.3)
-    figure.suptitle("Gain at 600 MHz, tt, extracted core")
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    finish(figure, "Gain at 600 MHz, tt, extracted core", out)
+
+
+def plot_band(band, table, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for code in (31, 23, 15, 7):
+        rows = band[band[:, 0] == code]
+        line, = axes.plot(rows[:, 1] / 1e6, rows[:, 2], label=f"code {code}")
+        axes.plot([470, 600, 862], [table[code, freq] for freq in (470, 600, 862)], "o",
+                  color=line.get_color(), markersize=4)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, "Gain against frequency, tt: model (lines), extracted core (points)", out)
+
+
+def plot_noise(curves, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner, data in curves.items():
+        axes.plot(data[:, 0] / 1e6, data[:, 1], label=corner)
+    axes.axhline(10, color="red", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("noise figure (dB)")
+    axes.set_ylim(0, 12)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, "Noise figure at code 31, 100 ohm source, schematic (.noise)", out)
+
+
+def plot_thresholds(rows, nominal, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    positions = np.arange(len(CORNERS))
+    for name, centre, colour, shift in (("th_high", HIGH_DBM, "C3", -0.1), ("th_low", LOW_DBM, "C0", 0.1)):
+        low = np.array([min(rows[name, corner]) for corner in CORNERS]) + centre
+        high = np.array([max(rows[name, corner]) for corner in CORNERS]) + centre
+        axes.vlines(positions + shift, low, high, color=colour, linewidth=3, alpha=0.5,
+                    label=f"{name}, mean -+3 sigma of 30 samples")
+        axes.plot(positions + shift, [nominal[name, corner] for corner in CORNERS], "o", color=colour,
+                  label=f"{name}, without mismatch (model bench)")
+        for bound in (centre - 2.5, centre + 2.5):
+            axes.axhline(bound, color=colour, linewidth=0.6, linestyle="--")
+    axes.set_xticks(positions, CORNERS)
+    axes.set_ylabel("output level (dBm)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    finish(figure, "Detector thresholds against corner, extracted core", out)
 
 
 def plot_step(path, out):
-    data = np.loadtxt(path)
+    data = np.loadtxt(need(path))
     if data.ndim != 2 or data.shape[1] < 4:
-        raise SystemExit(f"{path}: expected time, code, det_hi, det_lo")
+        raise SystemExit(f"plot_results: {path} is not a time, code, det_hi, det_lo trace")
     time = data[:, 0] * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})
@@ -64,16 +177,36 @@ def plot_step(path, out):
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)
     lower.grid(True, alpha=0.3)
-    figure.suptitle("30 dB input step up at 0.5 us and back at 3.5 us, tt")
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    finish(figure, "30 dB input step up at 0.5 us and back at 3.5 us, tt, transistors and logic", out)
 
 
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (2, 3):
         raise SystemExit(__doc__)
-    plot_gain(read_gains(argv[1]), "doc/gain_sweep.png")
-    plot_step(argv[2], "doc/agc_step.png")
+    run = Path(argv[1]) / "spec"
+    out = Path(argv[2] if len(argv) == 3 else "doc")
+
+    # read everything before any plot is written
+    sweep = read_sweep(run / "gain_sweep" / "tt" / "run.log")
+    band = read_band(run / "model" / "tt" / "band.txt")
+    table = read_table(run / "model" / "tt" / "gain_table.log")
+    noise = {corner: np.loadtxt(need(run / "noise" / corner / "nf_band.txt")) for corner in CORNERS}
+    rows = read_threshold_rows(run / "values.csv")
+    nominal = {}
+    for corner in CORNERS:
+        levels = figures(run / "model" / corner / "command.log")
+        nominal["th_high", corner] = dbm(levels["high_vpk"])
+        nominal["th_low", corner] = dbm(levels["low_vpk"])
+    step = need(run / "agc_step" / "tt" / "agc_trace.txt")
+
+    plot_gain(sweep, out / "gain_sweep.png")
+    plot_band(band, table, out / "gain_band.png")
+    plot_noise(noise, out / "nf_band.png")
+    plot_thresholds(rows, nominal, out / "thresholds.png")
+    plot_step(step, out / "agc_step.png")
 
 
 if __name__ == "__main__":
