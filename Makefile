@@ -11,7 +11,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim pydeps test agc_step signoff crossings plots clean
+.PHONY: all cosim pydeps test agc_step logic_bench logic_reset signoff crossings plots clean
 
 all: cosim
 
@@ -90,6 +90,15 @@ test: cosim pydeps
 	PYTHONPATH=$(CURDIR)/$(PYDEPS) $(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
+# Logic benches in Icarus, run folders under build/
+# ------------------------------------------------------------------------------
+logic_bench:
+	bash scripts/logic_bench.sh
+
+logic_reset:
+	bash scripts/logic_reset.sh
+
+# ------------------------------------------------------------------------------
 # Closed-loop step at tt, and the whole sign-off
 # ------------------------------------------------------------------------------
 agc_step: cosim layout
@@ -121,4 +130,4 @@ plots: pydeps
 	PYTHONPATH=$(CURDIR)/$(PYDEPS) $(PYTHON) scripts/plot_results.py build/signoff/rfvga doc
 
 clean:
-	rm -rf build/cosim build/tests build/flow
+	rm -rf build/cosim build/tests build/flow build/logic_bench build/logic_reset

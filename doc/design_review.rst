@@ -308,3 +308,6 @@ The table gives the check that must fail under it.
    * - ``tests/faults/swapped_ma7_unit.patch``
      - One Ma7 unit of the drawn core placed as an Mb7 unit
      - LVS of ``vga_core``
+   * - ``tests/faults/inverted_rssi.patch``
+     - RSSI term of the ceiling condition inverted in ``agc_ctrl``
+     - ``logic_bench`` row, macro

@@ -180,6 +180,26 @@ def plot_step(path, out):
     finish(figure, "30 dB input step up at 0.5 us and back at 3.5 us, tt, transistors and logic", out)
 
 
+def plot_model_step(path, out):
+    data = np.loadtxt(need(path), comments="#")
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise SystemExit(f"plot_results: {path} is not a time, input, code, output, flags record")
+    time = data[:, 0] * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    upper.plot(time, data[:, 1], label="input")
+    upper.plot(time, data[:, 3], label="output")
+    upper.axhspan(LOW_DBM, HIGH_DBM, color="green", alpha=0.15, label="window")
+    upper.set_ylabel("level (dBm)")
+    upper.grid(True, alpha=0.3)
+    upper.legend(loc="lower right", fontsize=8)
+    lower.plot(time, data[:, 2], drawstyle="steps-post")
+    lower.set_ylabel("gain code")
+    lower.set_xlabel("time (us)")
+    lower.set_ylim(-1, 32)
+    lower.grid(True, alpha=0.3)
+    finish(figure, "30 dB step each way, nominal model and agc_ctrl (Icarus)", out)
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -201,12 +221,14 @@ def main(argv):
         nominal["th_high", corner] = dbm(levels["high_vpk"])
         nominal["th_low", corner] = dbm(levels["low_vpk"])
     step = need(run / "agc_step" / "tt" / "agc_trace.txt")
+    model_step = need(run / "logic_bench" / "tt" / "logic_step.txt")
 
     plot_gain(sweep, out / "gain_sweep.png")
     plot_band(band, table, out / "gain_band.png")
     plot_noise(noise, out / "nf_band.png")
     plot_thresholds(rows, nominal, out / "thresholds.png")
     plot_step(step, out / "agc_step.png")
+    plot_model_step(model_step, out / "agc_step_model.png")
 
 
 if __name__ == "__main__":
