@@ -25,7 +25,7 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 67647ec (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), which ended `SIGNOFF OPEN` for the macro, with only the rows of `signoff/pending` failing, and `SIGNOFF PASS` for the core, after 1402 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). The rows of the model and the logic are from `signoff sim` runs of commit 92b217a on the same day. All other figures are from the CI run of commit 67647ec (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), which ended `SIGNOFF OPEN` for the macro, with only the rows of `signoff/pending` failing, and `SIGNOFF PASS` for the core, after 1402 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | State |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,11 @@ The table below gives the figures of the specification's rows and of the project
 | Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 64.7 | 63.2 | 36.0 | 37.9 | met |
 | Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | -0.002 | -0.001 | -0.006 | -0.003 | met |
 | Largest fine-step deviation from 1.6 dB, drawn core alone, codes 24 to 31 (dB) | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | met |
-| Model against transistors, logic bench, reset test, flow | | | | | | not built, pending |
+| Model against transistors over 32 codes at 470, 600 and 862 MHz (dB) | at most 0.5 | 0.029 | 0.030 | 0.024 | 0.033 | met |
+| Steps of the model at 600 MHz (dB), project rows | 0.8 to 2.4 | 1.31 to 1.87 | 1.28 to 1.87 | 1.36 to 1.86 | 1.42 to 1.83 | met |
+| Failed checks of the logic bench | 0 | 0 | | | | met |
+| Unknown outputs after reset | 0 | 0 | | | | met |
+| Flow violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 14.98, 0.214 | | | | met |
 
 The core's own sign-off (`signoff/vga_core.toml`) in the same run passed DRC in KLayout and Magic, LVS in netgen and the capacitance extraction, and caught the planted layout fault on LVS. The drawn core is 25,742 um2 with 2.5 pF of extracted wiring capacitance.
 
@@ -61,6 +65,8 @@ The gain against code below is from the tt run of that CI run (`make plots`, fro
 ![Gain code and detector flags through the 30 dB step](doc/agc_step.png)
 
 ![Drawn vga_core](doc/layout_vga_core.png)
+
+The document "gist-rfvga datasheet" in `doc/` gives the interface, its timing, the electrical characteristics, the real-number model, the logic's implementation and the plots of the main curves.
 
 ## 2. Ports
 
@@ -87,17 +93,19 @@ The design is kept in the files below.
 |---|---|
 | `cells/` | one subcircuit a file: `atten`, `gm_cell`, `split_array`, `vga_core`, `detector`, `comparator`, `bias`, and the top `rfvga` |
 | `rtl/` | `agc_ctrl.sv` and its cosimulation wrapper `agc_cosim.v` |
+| `model/` | the real-number model `rfvga_model.sv`, its gain-table deck and testbench, and the logic bench |
+| `flow/` | settings, constraints and script of `agc_ctrl` through the stock OpenROAD flow |
 | `layout/` | `vga_core.tcl`, the Magic script that draws the core from the kit's device generators, and the script of its picture |
 | `benches/` | plain ngspice testbenches, one a figure group |
 | `scripts/` | measurements that turn waveforms into figures, and the plot script |
 | `tests/` | pytest tests of the measurements and the logic, with their cases |
 | `signoff/` | sign-off configurations of the macro and the core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs outside CI |
-| `doc/` | design review, crossing runs, logic description and design notes |
+| `doc/` | datasheet, design review, crossing runs, logic description and design notes |
 
 ## 4. Use
 
-The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, KLayout, Python 3, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list. The Python packages of the tests and plots (`requirements.txt`) are installed into `build/pydeps` by the targets that need them.
+The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list. The Python packages of the tests and plots (`requirements.txt`) are installed into `build/pydeps` by the targets that need them.
 
 Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (444 s on a fresh clone of 67647ec with an empty HOME, 2026-12-22: 32 cycles, no code change after; see the note "Loop benches out of time on the extracted core" for why it was once much longer), and the second builds the same library, installs the Python packages and passes the tests.
 
@@ -114,8 +122,10 @@ The other targets are these:
 | `make layout_png` | writes the committed picture `doc/layout_vga_core.png` from that GDS |
 | `make signoff` | the whole sign-off of `signoff/vga_core.toml` and then `signoff/rfvga.toml`, which is what CI runs (`.ci/run`); it leaves `build/signoff/NAME/report.json` |
 | `make crossings` | the crossing runs outside CI, recorded in the document "gist-rfvga crossing runs" |
-| `make plots` | the two result plots from the tt runs of the last `make signoff` |
+| `make plots` | the datasheet plots from the run folders of the last `make signoff` |
+| `make flow` | `agc_ctrl` through the stock OpenROAD flow in `build/flow`, about 90 s |
+| `make logic_bench`, `make logic_reset` | the logic benches in Icarus, in `build/` |
 
 ## 5. Open items
 
-Every row not met and every part not built yet stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.2 added the ss_hot corner, the headroom fix of the gain path, the auto-zeroed detector and the drawn core. The threshold rows still miss under mismatch after three recorded attempts of the auto-zeroed detector (see the note "Auto-zeroed detector thresholds under mismatch"). The real-number model, the logic bench, reset test and flow, and the datasheet come in the next release.
+Every row not met stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.3 added the real-number model with its command bench, the logic bench, the reset test and the flow of `agc_ctrl`, and the datasheet. The three detector threshold rows still miss under mismatch after three recorded attempts of the auto-zeroed detector (see the note "Auto-zeroed detector thresholds under mismatch").

@@ -94,3 +94,5 @@ The 300 ps output delay stands for the clock-to-output delay of the flip-flops. 
 | Measurement scripts | `scripts/agc_settle.py` and `scripts/two_tone.py` on the synthetic traces in `tests/cases` | pass |
 
 The testbench prints `checks = N` and `failures = N` and exits non-zero on any failure.
+
+Three command benches of the macro's sign-off cover the finished block. `logic_bench` closes `agc_ctrl` through the real-number model, `logic_reset` checks for unknown outputs after reset in Icarus at RTL and on a Yosys gate-level netlist, and `logic_flow` takes the block through the stock OpenROAD flow on sky130_fd_sc_hd. Their cases and figures are given in the "gist-rfvga datasheet", section 6.

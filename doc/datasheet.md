@@ -1,0 +1,227 @@
+# gist-rfvga datasheet
+
+RF variable-gain amplifier with closed gain-control loop, 470 to 862 MHz, SKY130
+
+## 1. Description
+
+gist-rfvga is a differential variable-gain amplifier for the zero-IF receiver of a handheld broadcast-TV tuner, placed between the LNA and the quadrature mixer. A 5-bit code sets 32 gains in nominal 1.6 dB steps over 49.6 dB, and the macro's own detector and the AGC logic `agc_ctrl` hold the output inside a 4.8 dB window. A strong adjacent channel therefore cannot saturate the mixer while a weak wanted channel keeps its gain.
+
+A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array. Each of the seven main devices passes its share to the 360 ohm poly loads or, through its dump mirror, to the supply, and the always-on device Ma0 keeps the smallest share. The main and dump devices of each pair follow the ratio rule, so the load current moves in eight equal steps of 1.6 dB. A source-coupled squarer with RC averaging at the output and a matched replica squarer fed from `vref` form the power detector. Two clocked StrongARM comparators, auto-zeroed in every clock, compare it with the high and low thresholds. A constant-gm beta-multiplier bias with start-up feeds the detector and comparators, and a reference loop on `vref` sets the currents of the gain path.
+
+```
+            +--------+  g0..g3   +----------+  sp,sn   +-------------+  outp,outn
+ inp,inn -->| atten  |---------->| 4 x gm   |--------->| split_array |------------+--> mixer
+            +--------+           |  cell    |          |  + loads    |            |   (300 fF)
+                                 +----------+          +-------------+            |
+                    csel[3:0] ------^              fsel[7:1] ---^                 v
+                                                                           +-----------+
+   vref (1.2 V, 1 kohm) ------------------------------------------------->| detector  |
+                                                                           +-----------+
+                                                               vdet, vrefh, vrefl |
+                                                                                  v
+      +-------+  csel, fsel   +----------+  det_hi, det_lo   +-------------------------+
+      | kit   |<--------------| agc_ctrl |<------------------| comparators (clk)       |
+      | bufs  |               |  (SV)    |<-- rssi1, rssi2    +-------------------------+
+      +-------+               +----------+<-- clk, rst_n
+```
+
+The Gm cells and the splitting array (`vga_core`) are drawn in Magic from the kit's device generators, with common-centroid main and dump devices, mirrored sides and dummies. The other analog blocks are schematics with estimated wire loads. `agc_ctrl` is synthesisable SystemVerilog and is implemented in sky130_fd_sc_hd.
+
+## 2. Pins
+
+The analog macro `rfvga` (`cells/rfvga.spice`) has the pins below. Levels in dBm are 10 log10(Vpk^2 / (2 x 50 ohm x 1 mW)), with Vpk the differential peak at the pins.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | analog | 1.8 V supply (1.62 to 1.98 V) and ground |
+| `inp`, `inn` | in | RF | input from a 100 ohm differential source, AC-coupled inside |
+| `outp`, `outn` | out | RF | output into an AC-coupled mixer of 300 fF a side, DC level 1.26 to 1.65 V at tt depending on the code |
+| `csel0` to `csel3` | in | `vdig` | coarse select, one-hot, bit k enables the Gm cell at -12.8 x (3 - k) dB |
+| `fsel1` to `fsel7` | in | `vdig` | fine select, thermometer, bit k steers main device k to the load |
+| `clk` | in | `vdig` | 20 MHz comparator clock, decisions at the falling edge |
+| `vref` | in | analog | 1.2 V through 1 kohm, reference of the detector and of the gain path's currents |
+| `det_hi` | out | analog | output above the high threshold (-4.0 dBm nominal) |
+| `det_lo` | out | analog | output below the low threshold (-8.8 dBm nominal) |
+
+The logic `agc_ctrl` (`rtl/agc_ctrl.sv`) is a separate block on `vdig` with the pins below.
+
+| Pin | Direction | Width | Description |
+|---|---|---|---|
+| `clk` | in | 1 | 20 MHz loop clock, the same clock as the macro's `clk` |
+| `rst_n` | in | 1 | asynchronous reset, active low, selects code 31 |
+| `det_hi`, `det_lo` | in | 1 | the macro's detector flags |
+| `rssi1`, `rssi2` | in | 1 | downstream RSSI flags, high for too much power |
+| `code` | out | 5 | gain code, for observation |
+| `csel` | out | 4 | coarse select to the macro |
+| `fsel` | out | 7 (`[7:1]`) | fine select to the macro |
+
+## 3. Gain control
+
+### 3.1 Gain code
+
+Code c selects the Gm cell c >> 3 and sets c & 7 main devices of the splitting array to the load. Code 31 is the maximum gain and code 0 the minimum. `agc_ctrl` decodes `csel` and `fsel` from the next code and registers them, so the switch drivers never see a decode glitch when several bits change together.
+
+| Code | `csel` | `fsel` | Nominal gain |
+|---|---|---|---|
+| 31 | 1000 | 1111111 | maximum |
+| 24 + j | 1000 | j lowest bits set | maximum - 1.6 x (7 - j) dB |
+| 8k + j | bit k set | j lowest bits set | maximum - 12.8 x (3 - k) - 1.6 x (7 - j) dB |
+| 0 | 0001 | 0000000 | maximum - 49.6 dB |
+
+### 3.2 Loop operation
+
+The flags are sampled at every rising edge of `clk` and give one decision. Lowering has priority over raising.
+
+| `det_hi` | `rssi1` or `rssi2` | `det_lo` | Decision |
+|---|---|---|---|
+| 1 | x | x | lower |
+| x | 1 | x | lower |
+| 0 | 0 | 1 | raise |
+| 0 | 0 | 0 | hold |
+
+From a hold, the code moves only after 12 equal decisions in a row, and then by one step at every clock while the direction persists. A hold or the opposite direction ends the run. The run keeps the loop from following the envelope of a modulated input, such as two carriers 5 MHz apart. The decision of the clock after a change of the coarse part is ignored, which covers the settling of the detector after the output common-mode step of a coarse change. The code saturates at 0 and 31.
+
+A lowering taken while an RSSI flag is high makes the new code a ceiling, which `det_lo` cannot raise the code above until reset or until 4096 clocks after the last RSSI lowering. An RSSI trip point inside the detector window therefore gives one retry in each timer period and no limit cycle.
+
+### 3.3 Timing
+
+The timing of the loop is given below.
+
+| Parameter | Value |
+|---|---|
+| Clock | 20 MHz, 50 ns |
+| Comparator decision | falling edge of `clk`, held until the next falling edge |
+| Flag sampling by `agc_ctrl` | rising edge of `clk`, half a period after the decision |
+| Code, `csel`, `fsel` | registered, change after the rising edge |
+| Equal decisions before the first step | 12 |
+| Ignored decisions after a coarse change | 1 |
+| Ceiling release after the last RSSI lowering | 4096 clocks |
+| Settling after a 30 dB input step | at most 40 clocks (section 4) |
+
+## 4. Electrical characteristics
+
+The table gives every row of the specification and the project's own rows at the four corners below, from the CI run named in section 9. The source column says whether a figure comes from the extracted core, the schematic or the real-number model. "Extracted core" means that `vga_core` is simulated from its Magic extraction (capacitance only) and the attenuator, detector, comparators and bias from their schematics with estimated wire loads.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_hot | ff | 1.98 | 85 | low |
+| ss_hot | ss | 1.62 | 85 | low |
+
+The figures in the table are from the CI run of commit 67647ec (2026-12-22), except the rows of the model and the logic, which are from `signoff sim` runs of commit 92b217a on the same day.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Smallest adjacent step (dB) | 600 MHz, 100 ohm source, 300 fF a side | at least 0.8 | 1.31 | 1.28 | 1.37 | 1.42 | extracted core |
+| Largest adjacent step (dB) | same | at most 2.4 | 1.87 | 1.87 | 1.86 | 1.83 | extracted core |
+| Steps in 20 mismatch samples (dB) | same, tt | 0.8 to 2.4 | 1.24 to 1.91 | | | | extracted core |
+| Maximum-code gain (dB) | lowest over 470 to 862 MHz | at least 6 | 9.20 | 9.62 | 8.06 | 8.13 | extracted core |
+| Noise figure (dB) | code 31, highest over 470 to 862 MHz, .noise | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | extracted core |
+| IIP3 (dBm) | code 15, tones at 600 and 625 MHz, 50 ohm reference | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | extracted core |
+| IIP3 at code 31 (dBm), stretch | same | at least -8 | +5.9 | +5.0 | +6.9 | +4.7 | extracted core |
+| High threshold error (dB) | mean -+3 sigma of 30 samples | +-2.5 | -1.65/+1.94 | -1.95/+3.10 | -2.07/+2.23 | -0.98/+2.79 | extracted core, missed at ss_cold and ss_hot |
+| Low threshold error (dB) | same | +-2.5 | -2.37/+2.81 | -2.29/+3.51 | -3.39/+4.01 | -1.81/+3.78 | extracted core, missed |
+| Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 2.24 | 1.90 | 0.99 | 2.27 | extracted core, missed |
+| Settling after a 30 dB step (clocks) | -32 to -2 dBm at 600 MHz and back | at most 40 | 32 | 29 | 32 | 29 | extracted core and logic |
+| Code changes after settling | 16 clocks after each step | 0 | 0 | 0 | 0 | 0 | extracted core and logic |
+| Code changes with an RSSI trip inside the window | last 40 clocks | 0 | 0 | | | | extracted core and logic |
+| Code changes with two carriers 5 MHz apart | after reset | 0 | 0 | | | | extracted core and logic |
+| Supply current (mA) | code 31, clock running | at most 7 | 3.61 | | | | extracted core |
+| Bias settling (us) | after a 1 us and a 100 us supply ramp | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | schematic |
+| Beta-multiplier loop gain peak (dB) | 1 kHz to 10 GHz | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | schematic |
+| Tail reference loop phase margin (deg) | project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | schematic |
+| Sampled swing at the low comparator's preamp gate (mV) | project row, low threshold | at least 30 | 64.7 | 63.2 | 36.0 | 37.9 | extracted core |
+| Detector error after a common-mode step (dB) | project row, 75 ns after the step | +-0.3 | -0.002 | -0.001 | -0.006 | -0.003 | extracted core |
+| Largest fine-step deviation from 1.6 dB (dB) | core alone, codes 24 to 31 | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | extracted core |
+| Model against transistors (dB) | largest over 32 codes at 470, 600 and 862 MHz | at most 0.5 | 0.029 | 0.030 | 0.024 | 0.033 | model and extracted core |
+| Smallest step of the model (dB) | project row, 600 MHz | at least 0.8 | 1.31 | 1.28 | 1.36 | 1.42 | model |
+| Largest step of the model (dB) | project row, 600 MHz | at most 2.4 | 1.87 | 1.87 | 1.86 | 1.83 | model |
+| Failed checks of the logic bench | | 0 | 0 | | | | model and logic |
+| Unknown outputs after reset | | 0 | 0 | | | | logic, RTL and gates |
+| Flow violations | routing, antenna, slew, capacitance, fanout | 0 | 0 | | | | sky130_fd_sc_hd |
+| Worst setup slack (ns) | slow and fast, 5 % derate | at least 0 | 14.98 | | | | sky130_fd_sc_hd |
+| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.214 | | | | sky130_fd_sc_hd |
+
+The rows of the logic are judged once, with the tt column as their place. The threshold rows are missed under mismatch after three recorded attempts of the auto-zeroed detector (section 9).
+
+## 5. Real-number model
+
+`model/rfvga_model.sv` gives the macro's differential output for an input level, frequency and code, and the detector flags for an output level. The gain in dB is
+
+    gain(c, f) = coarse[c >> 3] + fine[c & 7] + tilt[c >> 3](f)
+
+where `coarse[k]` is the gain of code 8k + 7 at 600 MHz, `fine[j]` is the gain of code 24 + j less that of code 31 at 600 MHz, and `tilt[k](f)` is a parabola in log frequency through 0 dB at 600 MHz and the measured gains of code 8k + 7 at 470 and 862 MHz against 600 MHz. The output is the input times this gain. At each falling clock edge `det_hi` is set when the output peak exceeds `high_vpk`, and `det_lo` when it lies below `low_vpk`. The model has no compression and no noise.
+
+The 22 parameters come from block runs at each corner inside the command bench `model` (`scripts/model_bench.py`). It simulates the gain of all 32 codes at 470, 600 and 862 MHz on the extracted core and the detector thresholds (`benches/thresholds.sp`, no mismatch), writes the parameters into its run folder, runs the model in Icarus and compares it with the transistors over the 96 points. The model's own steps at 600 MHz are rows of the project, so that a slip in the splitting array moves a figure of the model. The same run writes the long records of the model, gain over the band at every code and the detector transfer, which the plots of section 7 use.
+
+The model's parameters and figures at each corner are given below, from the same `signoff sim` runs. The thresholds are those of the block run without mismatch, as differential output peaks and as levels.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| Largest model error (dB) | 0.029 | 0.030 | 0.024 | 0.033 |
+| High threshold (mV, dBm) | 200.7, -3.95 | 212.6, -3.45 | 208.1, -3.64 | 225.2, -2.95 |
+| Low threshold (mV, dBm) | 114.6, -8.82 | 124.0, -8.13 | 114.6, -8.82 | 132.3, -7.57 |
+
+The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. The planted ratio-rule slip (section 9) moved the model's steps to 0.66 and 2.67 dB at tt.
+
+## 6. Logic
+
+`agc_ctrl` contains 40 flip-flops and no latches. The same `rtl/agc_ctrl.sv` runs in the whole-circuit transients through d_cosim (Verilator), in the Icarus benches and through the stock OpenROAD flow.
+
+`logic_bench` (`model/logic_bench.sv`) closes `agc_ctrl` through the nominal model, and a second copy through a hand-written parameter set with the narrowest window and the most uneven steps that the specification allows. It checks a 30 dB step each way, saturation at codes 0 and 31, both flags high, the RSSI ceiling and its retry on either flag, the run of equal decisions, the hold after a coarse change, two carriers beating inside the window, an RSSI trip inside the window and reset in the middle of a move. `logic_reset` (`tests/logic_reset_tb.sv`) starts the RTL and a Yosys gate-level netlist with every input unknown, with and without a running clock, and counts unknown outputs after reset.
+
+`flow/logic_flow.sh` takes `agc_ctrl` through OpenROAD-flow-scripts on sky130hd at 20 MHz with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners and a 5 % derate on every delay. The routed block is then timed in OpenSTA at each corner alone.
+
+The results of the logic benches and the flow are given below, from `signoff sim` runs of commit 92b217a (2026-12-22).
+
+| Figure | Value |
+|---|---|
+| Checks of `logic_bench` | 53, 0 failed |
+| Settling of the 30 dB step in the model loop | 20 clocks each way |
+| Output checks of `logic_reset` | 476, 0 unknown |
+| Cells after the flow | 313 (40 flip-flops), 2,659 um2, 51 % of a 5,172 um2 core |
+| Setup slack, slow and fast corner (ns) | 14.98, 17.75 |
+| Hold slack, fast and slow corner (ns) | 0.218, 0.617 |
+| Worst hold slack of the flow's own report (ns) | 0.214 |
+| Routing DRC and antenna violations | 0, 0 |
+| Flow run time | 90 s |
+
+Both corners are timed on the flow's one nominal extraction (`6_final.spef`), not on a minimum and a maximum of the wires.
+
+## 7. Typical characteristics
+
+The plots are made by `make plots` (`scripts/plot_results.py`) from the run folders of the CI run named in section 9. The layout picture comes from `make layout_png`.
+
+![Gain and step against code at 600 MHz, tt, extracted core](gain_sweep.png)
+
+![Gain against frequency at codes 31, 23, 15 and 7, tt, model and extracted core](gain_band.png)
+
+![Noise figure against frequency at code 31, four corners, schematic](nf_band.png)
+
+![Detector thresholds against corner, extracted core](thresholds.png)
+
+![Closed-loop 30 dB step on transistors with the logic, tt](agc_step.png)
+
+![30 dB step each way, model and logic](agc_step_model.png)
+
+![Drawn vga_core](layout_vga_core.png)
+
+## 8. Layout
+
+`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 67647ec). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
+
+## 9. Verification status
+
+Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. The macro ends `SIGNOFF OPEN` because the three detector threshold rows stay on the pending list (`signoff/pending`) with their best figures. Three recorded attempts of the auto-zeroed detector left a threshold sigma of 0.86 to 1.23 dB against a budget of 0.39 dB, from the mismatch of the replica tail and the squarers. The core ends `SIGNOFF PASS`.
+
+The planted faults below are patches that sign-off applies to a copy of the project, each caught by the check given.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `no_startup` | start-up devices of the beta multiplier left out | `startup` row |
+| `ratio_rule_dump` | dump devices Mb1 and Mb7 trade sizes in schematic and layout | `model_step_max` row |
+| `swapped_ma7_unit` | one Ma7 unit of the core drawn as an Mb7 unit | LVS of `vga_core` |
+| `inverted_rssi` | RSSI term of the ceiling condition inverted | `logic_bench` row |
+
+The noise figure is an estimate from `.noise` with the comparator clock held low, because ngspice has no periodic noise analysis. The model has no compression, so its long records are small-signal.
