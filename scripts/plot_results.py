@@ -138,11 +138,11 @@ def plot_noise(curves, out):
     axes.set_ylim(0, 12)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    finish(figure, "Noise figure at code 31, 100 ohm source, schematic (.noise)", out)
+    finish(figure, "Noise figure at code 31, 100 ohm source, extracted core (.noise)", out)
 
 
 def plot_thresholds(rows, nominal, out):
-    figure, axes = plt.subplots(figsize=(6, 4))
+    figure, axes = plt.subplots(figsize=(6, 4.8))
     positions = np.arange(len(CORNERS))
     for name, centre, colour, shift in (("th_high", HIGH_DBM, "C3", -0.1), ("th_low", LOW_DBM, "C0", 0.1)):
         low = np.array([min(rows[name, corner]) for corner in CORNERS]) + centre
@@ -156,7 +156,7 @@ def plot_thresholds(rows, nominal, out):
     axes.set_xticks(positions, CORNERS)
     axes.set_ylabel("output level (dBm)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=2)
     finish(figure, "Detector thresholds against corner, extracted core", out)
 
 

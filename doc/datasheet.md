@@ -100,7 +100,7 @@ The timing of the loop is given below.
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at the four corners below, from the CI run named in section 9. The source column says whether a figure comes from the extracted core, the schematic or the real-number model. "Extracted core" means that `vga_core` is simulated from its Magic extraction (capacitance only) and the attenuator, detector, comparators and bias from their schematics with estimated wire loads.
+The table gives every row of the specification and the project's own rows at the four corners below, from the CI run named below. The source column says whether a figure comes from the extracted core, the schematic or the real-number model. "Extracted core" means that `vga_core` is simulated from its Magic extraction (capacitance only) and the attenuator, detector, comparators and bias from their schematics with estimated wire loads.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The table gives every row of the specification and the project's own rows at the
 | ff_hot | ff | 1.98 | 85 | low |
 | ss_hot | ss | 1.62 | 85 | low |
 
-The figures in the table are from the CI run of commit 67647ec (2026-12-22), except the rows of the model and the logic, which are from `signoff sim` runs of commit 92b217a on the same day.
+The figures in the table are from the CI run of commit 6e91a52 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22, 1568 s on 8 cores).
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ The figures in the table are from the CI run of commit 67647ec (2026-12-22), exc
 | Worst setup slack (ns) | slow and fast, 5 % derate | at least 0 | 14.98 | | | | sky130_fd_sc_hd |
 | Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.214 | | | | sky130_fd_sc_hd |
 
-The rows of the logic are judged once, with the tt column as their place. The threshold rows are missed under mismatch after three recorded attempts of the auto-zeroed detector (section 9).
+The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF OPEN` with 26 of 29 spec items passed and the three threshold rows failing on the pending list, and the core's ended `SIGNOFF PASS`. The threshold rows are missed under mismatch after three recorded attempts of the auto-zeroed detector (section 9).
 
 ## 5. Real-number model
 
@@ -155,7 +155,7 @@ where `coarse[k]` is the gain of code 8k + 7 at 600 MHz, `fine[j]` is the gain o
 
 The 22 parameters come from block runs at each corner inside the command bench `model` (`scripts/model_bench.py`). It simulates the gain of all 32 codes at 470, 600 and 862 MHz on the extracted core and the detector thresholds (`benches/thresholds.sp`, no mismatch), writes the parameters into its run folder, runs the model in Icarus and compares it with the transistors over the 96 points. The model's own steps at 600 MHz are rows of the project, so that a slip in the splitting array moves a figure of the model. The same run writes the long records of the model, gain over the band at every code and the detector transfer, which the plots of section 7 use.
 
-The model's parameters and figures at each corner are given below, from the same `signoff sim` runs. The thresholds are those of the block run without mismatch, as differential output peaks and as levels.
+The model's figures at each corner are given below, from the same CI run. The thresholds are those of the block run without mismatch, as differential output peaks and as levels.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ The model's parameters and figures at each corner are given below, from the same
 | High threshold (mV, dBm) | 200.7, -3.95 | 212.6, -3.45 | 208.1, -3.64 | 225.2, -2.95 |
 | Low threshold (mV, dBm) | 114.6, -8.82 | 124.0, -8.13 | 114.6, -8.82 | 132.3, -7.57 |
 
-The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. The planted ratio-rule slip (section 9) moved the model's steps to 0.66 and 2.67 dB at tt.
+The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. Under the planted ratio-rule slip (section 9) the largest step of the model rose to 2.61 to 2.67 dB over the four corners in the same CI run.
 
 ## 6. Logic
 
@@ -173,7 +173,7 @@ The error is small because the gain of the macro separates into a coarse, a fine
 
 `flow/logic_flow.sh` takes `agc_ctrl` through OpenROAD-flow-scripts on sky130hd at 20 MHz with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners and a 5 % derate on every delay. The routed block is then timed in OpenSTA at each corner alone.
 
-The results of the logic benches and the flow are given below, from `signoff sim` runs of commit 92b217a (2026-12-22).
+The results of the logic benches and the flow are given below, from the same CI run.
 
 | Figure | Value |
 |---|---|
@@ -181,23 +181,23 @@ The results of the logic benches and the flow are given below, from `signoff sim
 | Settling of the 30 dB step in the model loop | 20 clocks each way |
 | Output checks of `logic_reset` | 476, 0 unknown |
 | Cells after the flow | 313 (40 flip-flops), 2,659 um2, 51 % of a 5,172 um2 core |
-| Setup slack, slow and fast corner (ns) | 14.98, 17.75 |
+| Setup slack, slow and fast corner (ns) | 14.98, 18.35 |
 | Hold slack, fast and slow corner (ns) | 0.218, 0.617 |
 | Worst hold slack of the flow's own report (ns) | 0.214 |
 | Routing DRC and antenna violations | 0, 0 |
-| Flow run time | 90 s |
+| Flow run time | 116 s |
 
 Both corners are timed on the flow's one nominal extraction (`6_final.spef`), not on a minimum and a maximum of the wires.
 
 ## 7. Typical characteristics
 
-The plots are made by `make plots` (`scripts/plot_results.py`) from the run folders of the CI run named in section 9. The layout picture comes from `make layout_png`.
+The plots are made by `make plots` (`scripts/plot_results.py`) from the run folders of the CI run named in section 4. The layout picture comes from `make layout_png`.
 
 ![Gain and step against code at 600 MHz, tt, extracted core](gain_sweep.png)
 
 ![Gain against frequency at codes 31, 23, 15 and 7, tt, model and extracted core](gain_band.png)
 
-![Noise figure against frequency at code 31, four corners, schematic](nf_band.png)
+![Noise figure against frequency at code 31, four corners, extracted core](nf_band.png)
 
 ![Detector thresholds against corner, extracted core](thresholds.png)
 
@@ -209,7 +209,7 @@ The plots are made by `make plots` (`scripts/plot_results.py`) from the run fold
 
 ## 8. Layout
 
-`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 67647ec). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
+`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 6e91a52). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
 
 ## 9. Verification status
 
