@@ -163,7 +163,7 @@ The model's figures at each corner are given below, from the same CI run. The th
 | High threshold (mV, dBm) | 200.7, -3.95 | 212.6, -3.45 | 208.1, -3.64 | 225.2, -2.95 |
 | Low threshold (mV, dBm) | 114.6, -8.82 | 124.0, -8.13 | 114.6, -8.82 | 132.3, -7.57 |
 
-The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. Under the planted ratio-rule slip (section 9) the largest step of the model rose to 2.61 to 2.67 dB over the four corners in the same CI run.
+The 19 points that set the parameters agree by construction, so the figure is set by the other 77. The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. Under the planted ratio-rule slip (section 9) the largest step of the model rose to 2.61 to 2.67 dB over the four corners in the same CI run.
 
 ## 6. Logic
 
