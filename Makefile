@@ -11,7 +11,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/agc_cosim.so
 LOGIC     := rtl/agc_ctrl.sv rtl/agc_cosim.v
 
-.PHONY: all cosim pydeps test agc_step logic_bench logic_reset signoff crossings plots clean
+.PHONY: all cosim pydeps test agc_step logic_bench logic_reset signoff crossings thresholds_band plots clean
 
 all: cosim
 
@@ -124,6 +124,23 @@ crossings: cosim layout
 	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --samples 0 \
 		--corner $(CROSS_CORNERS) --out build/crossings/benches \
 		| tee build/crossings/benches.txt
+
+# ------------------------------------------------------------------------------
+# Detector thresholds at the band edges, outside CI
+# ------------------------------------------------------------------------------
+BAND_CORNERS := tt,ss_hot
+BAND_JOBS    ?= 2
+BAND_SIM     := signoff sim signoff/rfvga.toml thresholds --samples 0 \
+                --corner $(BAND_CORNERS) -j $(BAND_JOBS)
+
+# The 600 MHz rows are judged at the band edges too and may miss there, so a
+# miss at 470 MHz must not stop the 862 MHz run.
+thresholds_band:
+	mkdir -p build/thresholds_band
+	-$(BAND_SIM) --at f_rf=470meg --out build/thresholds_band/470meg \
+		| tee build/thresholds_band/470meg.txt
+	-$(BAND_SIM) --at f_rf=862meg --out build/thresholds_band/862meg \
+		| tee build/thresholds_band/862meg.txt
 
 # Datasheet plots from the last whole sign-off
 plots: pydeps

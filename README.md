@@ -122,6 +122,7 @@ The other targets are these:
 | `make layout_png` | writes the committed picture `doc/layout_vga_core.png` from that GDS |
 | `make signoff` | the whole sign-off of `signoff/vga_core.toml` and then `signoff/rfvga.toml`, which is what CI runs (`.ci/run`); it leaves `build/signoff/NAME/report.json` |
 | `make crossings` | the crossing runs outside CI, recorded in the document "gist-rfvga crossing runs" |
+| `make thresholds_band` | the nominal thresholds at 470 and 862 MHz at tt and ss_hot, outside CI, recorded in the same document |
 | `make plots` | the datasheet plots from the run folders of the last `make signoff` |
 | `make flow` | `agc_ctrl` through the stock OpenROAD flow in `build/flow`, about 90 s |
 | `make logic_bench`, `make logic_reset` | the logic benches in Icarus, in `build/` |
