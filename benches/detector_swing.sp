@@ -69,10 +69,18 @@ set num_threads=1
 save inp inn xlo.gp xlo.gn
 
 * ------------------------------------------------------------------------------
-* Pin level per source volt at 600 MHz
+* Pin level per source volt in the measure phase
 * ------------------------------------------------------------------------------
-ac lin 1 600meg 600meg
-let pin_gain = abs(v(inp) - v(inn))
+* Taken from a transient as in the thresholds bench, because the detector
+* loads the pins more heavily while it zeroes.
+let pin_src = 0.1
+alterparam amp = $&pin_src
+reset
+tran 20p 50n 45n
+let pin_diff = v(inp) - v(inn)
+meas tran pin_top max pin_diff from=45.6n to=49.8667n
+meas tran pin_bottom min pin_diff from=45.6n to=49.8667n
+let pin_gain = (pin_top - pin_bottom) / 2 / 0.1
 set gain_text = "$&pin_gain"
 setplot const
 let gain_pins = $gain_text
@@ -81,6 +89,8 @@ destroy all
 * ------------------------------------------------------------------------------
 * Zero input
 * ------------------------------------------------------------------------------
+alterparam amp = 0
+reset
 * Each reading is the vdet side of the low comparator's preamp gate, averaged
 * over the last RF period before a falling edge, where the StrongARM samples.
 tran 20p 102n 40n

@@ -57,13 +57,23 @@ Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save inp inn det_hi det_lo
 
 * ------------------------------------------------------------------------------
-* Pin level per source volt at 600 MHz
+* Pin level per source volt in the measure phase
 * ------------------------------------------------------------------------------
-ac lin 1 600meg 600meg
-let pin_gain = abs(v(inp) - v(inn))
+* The detector shorts its input behind the coupling while it zeroes, so the
+* pins carry a heavier load then than in the measure phase. The gain is taken
+* from a transient over the last two periods before the decision, at the
+* tone frequency, and not from an AC run at the operating point (zero phase).
+save inp inn det_hi det_lo
+let pin_src = 0.1
+alterparam amp = $&pin_src
+reset
+tran 20p 50n 45n
+let pin_diff = v(inp) - v(inn)
+meas tran pin_top max pin_diff from=45.6n to=49.8667n
+meas tran pin_bottom min pin_diff from=45.6n to=49.8667n
+let pin_gain = (pin_top - pin_bottom) / 2 / 0.1
 set gain_text = "$&pin_gain"
 setplot const
 let gain_pins = $gain_text
