@@ -25,9 +25,8 @@ Cmp   inp   0 300f
 Cmn   inn   0 300f
 
 * 20 MHz clock after the kit inverter. clk is low from the operating point,
-* so path B reads the tone and path A its taps for one zero half period, the
-* paths swap at the rising edge at 25 ns, and the comparators decide at the
-* falling edge at 50 ns.
+* so the detector and comparators zero for 25 ns, measure from the rising edge
+* at 25 ns and decide at the falling edge at 50 ns.
 Vclk  clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
 Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
@@ -35,9 +34,13 @@ Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas vref vtail bias
-Xdet  vdd 0 inp inn vbn vtail clk az azb ahi bhi alo blo detector
-Xhi   vdd 0 bhi ahi clk az azb vbn vbp det_hi comparator
-Xlo   vdd 0 alo blo clk az azb vbn vbp det_lo comparator
+Xdet  vdd 0 inp inn vref vbn vbp clk az azb vdet vrefh vrefl detector
+Xhi   vdd 0 vrefh vdet  clk az azb vbn vbp det_hi comparator
+Xlo   vdd 0 vdet  vrefl clk az azb vbn vbp det_lo comparator
+
+* A third comparator across the references gives vdet, vrefh and vrefl two
+* comparator inputs each, so kickback and settling load them equally.
+Xeq   vdd 0 vrefh vrefl clk az azb vbn vbp det_eq comparator
 
 * logic inputs as loads, each through an estimated route
 * The route also keeps the transient from stalling at a clock edge, which it
@@ -48,16 +51,29 @@ Xlhi  whi    0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
 Rwlo  det_lo wlo 200
 Cwlo  wlo    0   5f
 Xllo  wlo    0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
+Rweq  det_eq weq 200
+Cweq  weq    0   5f
+Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save inp inn det_hi det_lo
 
 * ------------------------------------------------------------------------------
-* Pin level per source volt at 600 MHz
+* Pin level per source volt in the measure phase
 * ------------------------------------------------------------------------------
-ac lin 1 600meg 600meg
-let pin_gain = abs(v(inp) - v(inn))
+* The detector shorts its input behind the coupling while it zeroes, so the
+* pins carry a heavier load then than in the measure phase. The gain is taken
+* from a transient over the last two periods before the decision, at the
+* tone frequency, and not from an AC run at the operating point (zero phase).
+save inp inn det_hi det_lo
+let pin_src = 0.1
+alterparam amp = $&pin_src
+reset
+tran 20p 50n 45n
+let pin_diff = v(inp) - v(inn)
+meas tran pin_top max pin_diff from=45.6n to=49.8667n
+meas tran pin_bottom min pin_diff from=45.6n to=49.8667n
+let pin_gain = (pin_top - pin_bottom) / 2 / 0.1
 set gain_text = "$&pin_gain"
 setplot const
 let gain_pins = $gain_text
