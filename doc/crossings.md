@@ -19,7 +19,7 @@ Each block's shortest benches are run: `gain_sweep`, `gain_band` and `noise` for
 
 ## 2. Results
 
-The figures below come from one `make crossings` run on commit 454bfbe, 2026-12-23, which took 77 s on 8 cores. The target ends with an error, because the two nominal threshold rows miss at three of the four cases.
+The figures below come from one `make crossings` run on commit c7e8085, 2026-12-23, which took 77 s on 8 cores. The target ends with an error, because the two nominal threshold rows miss at three of the four cases.
 
 | Figure | Limit | `ss_cold` | `ss_cold_rc_low` | `ff_hot_lv` | `ff_hot_lv_rc_high` |
 |---|---|---|---|---|---|
