@@ -14,9 +14,11 @@ had no part in it. Each finding below names a case that fails on the plan,
 its severity, the change made, and the bench or test that covers it. A second
 set of cases (C1 to C4) came from a later reading of the plan and the
 specification. The auto-zeroed detector and the ss_hot corner were reviewed
-in the same way (section 3, R13 to R18). Faults found while building are
-listed in section 4, and each has a note in ``doc/notes``. Section 5 lists
-the planted faults with the check that catches each.
+in the same way (section 3, R13 to R18), and so were the detector whose
+paths swap roles and the centring of the thresholds (section 4, R19, R20 and
+R24 to R28). Faults found while building are listed in section 5, and each
+has a note in ``doc/notes``. Section 6 lists the planted faults with the
+check that catches each.
 
 Severity is *high* where a limit of the specification fails, *medium* where a
 figure loses its margin or a bench cannot judge its row, and *low* where only
@@ -219,7 +221,84 @@ corners. The table lists each finding and where it stands.
        the new tail loop has its own stability row.
      - every bench at ss_hot, ``tail_loop``, ``make crossings``
 
-4. Faults found while building
+4. Review of the swapped paths and the centring
+===============================================
+
+With the threshold rows out of reach, the plan gained a detector whose two
+RF paths swap roles every half period, and thresholds centred over corners.
+A reviewer who had no part in them read the plan, the netlists and the
+recorded figures without running the circuit. The detector with swapped
+paths was built in three recorded attempts and not adopted, and three
+recorded attempts at centring the present detector were not adopted either
+(notes "Detector paths that swap roles" and "Detector thresholds centred
+over corners"). The table lists each finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - A MIM shunt alone at the buffer gate cuts the coupling ratio to
+       0.44, the low-threshold swing to 11 to 21 mV and lengthens the
+       coupling to 3.9 ns.
+     - high
+     - Coupling as a ratio of MIM units near 0.8 with a cut bias
+       resistor and a wider zero switch. Built in both detectors tried
+       (nine units over two, 16 kohm, 2.7 ns at ss_cold), neither adopted.
+     - ``detector_swing`` and ``gain_band`` in the centring attempts
+       (swing run stops at ff_hot, 28.6 mV at ``ff_hot_lv``)
+   * - R20
+     - The centring aimed at the coupling ratio, the smaller part of the
+       move at ``ss_cold_rc_low``.
+     - medium
+     - Apportioned by two runs at ss, 1.62 V, -40 C with the passives
+       split: MIM +0.63 dB, poly +0.56 and +0.62 dB. Corrected in the
+       attempts, not adopted, nominal rows pending.
+     - ``make crossings``, rows ``th_high_nominal`` and
+       ``th_low_nominal`` (pending), the crossing runs' section 4
+   * - R24
+     - A plain squarer reads the common-mode difference between its two
+       roles at about 0.3 dB per mV.
+     - high
+     - Squarer less a reference device on the pair's gate midpoint, tap
+       centred on that midpoint. Built in the swapped paths, not adopted.
+     - ``thresholds`` with 30 samples in the three attempts
+   * - R25
+     - A degenerated buffer at the present current has about 1 GHz of
+       gain-bandwidth and loses 3.1 dB from 600 to 862 MHz.
+     - high
+     - Buffers of 0.3 mA a side shared by both comparators. Built, the
+       thresholds still rose 1.4 to 1.8 dB at 862 MHz. Not adopted.
+     - ``thresholds`` at 470 and 862 MHz in the third attempt,
+       ``gain_band``, ``supply`` (5.03 mA)
+   * - R26
+     - With the code changing at the rising edge each reading of the
+       swapped paths mixes two codes.
+     - high
+     - Logic clocked from the falling edge of ``clk`` delayed about
+       4.5 ns at tt, made beside the zero-phase generator. Tried with
+       the present detector, not adopted with it.
+     - ``agc_step`` at four corners and the stock flow in that trial
+       (note "Detector paths that swap roles")
+   * - R27
+     - The buffer's output offset reaches the squarer in the RF role only.
+     - medium
+     - Buffer pair 24/0.15 um in four fingers, degenerated. Not adopted.
+     - ``thresholds`` with 30 samples in the three attempts
+   * - R28
+     - The shared centre tap settles the common mode in 16 ns.
+     - high
+     - A diode-loaded common-mode node of about 3 kohm under the gate
+       resistors. Not adopted.
+     - ``detector_swing`` common-mode step in the third attempt
+       (within 0.03 dB)
+
+5. Faults found while building
 ==============================
 
 The table lists the faults met while building that changed a block's
@@ -284,8 +363,17 @@ own notes there, with cause and fix.
    * - Hold slack of the logic 4 ps under the flow's 0.1 ns margin
      - Margin of 0.2 ns
      - "Hold slack short of the flow's margin"
+   * - Swapped detector paths meet th_low and window but leave 18 and
+       25 mV of swing at ff_hot and ss_hot and th_high 0.05 dB out at
+       ss_cold
+     - Three recorded attempts, not adopted; the present detector stays
+     - "Detector paths that swap roles"
+   * - Centred detector loses its swing figure at ff_hot, the latch
+       stalls the run on a nearly balanced input
+     - Three recorded attempts, not adopted; nominal rows pending
+     - "Detector thresholds centred over corners"
 
-5. Planted faults
+6. Planted faults
 =================
 
 Each planted fault is a patch that sign-off applies to a copy of the project.
