@@ -129,4 +129,4 @@ The other targets are these:
 
 ## 5. Open items
 
-Every row not met stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Release 0.3 added the real-number model with its command bench, the logic bench, the reset test and the flow of `agc_ctrl`, and the datasheet. The three detector threshold rows still miss under mismatch after three recorded attempts of the auto-zeroed detector (see the note "Auto-zeroed detector thresholds under mismatch").
+Every row not met stands in `signoff/pending`, with its best figure and reason, and CI prints the list. The three detector threshold rows miss under mismatch after three recorded attempts of the auto-zeroed detector and are out of reach (see the note "Auto-zeroed detector thresholds under mismatch"). Release 0.4 tried a detector whose two paths swap roles every half period. In three recorded attempts it met the low threshold and the window at the four corners and missed the high threshold at ss_cold by 0.05 dB, but it left 18 and 25 mV of sampled swing at ff_hot and ss_hot against the 30 mV row, so it was not adopted (note "Detector paths that swap roles"). The nominal thresholds, now project rows at +-0.5 dB, move by up to 1.2 dB over the corners and 2.0 dB at the crossings, and three recorded attempts at centring them cost the swing row its figure at ff_hot, so they stand on the pending list too (note "Detector thresholds centred over corners").
