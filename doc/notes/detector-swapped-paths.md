@@ -118,4 +118,4 @@ The squarer output sets both the swing and the comparator's share of the sigma. 
 
 The tail reference term of about 0.35 dB sigma is common to both thresholds and to every part of the tap string. A tap current that does not pass through the tail reference, for example one set by a copy of the buffer's own load drop, would remove it. The roll-off to 862 MHz needs a lower buffer load or less capacitance at the squarer gates, and the squarer area is held by its offset, so the load is the part to move. The nominal move of about 1.5 dB between ss_cold and ff_hot was not apportioned between the squarer and the comparator.
 
-The swapped paths also need the gain logic clocked from the falling edge of `clk`, so that both halves of a decision see one code. A trial of that clock on the present detector, made from the zero-phase generator and brought out as a macro pin, needed about 4.5 ns of delay at tt (3.7 to 6.6 ns over the corners) rather than the 1.5 ns of the StrongARM's regeneration. The flags settle within 0.4 ns, but their path to the registers of `agc_ctrl` takes about 3.1 ns at the slow library corner, and a 2.5 ns lead gave -0.443 ns of setup slack in the stock flow. With the longer delay the flow closed with 0.12 ns of setup slack, and `agc_step` kept 29 to 32 cycles at the four corners. That clock was not adopted with the present detector.
+The swapped paths also need the gain logic clocked from the falling edge of `clk`, so that both halves of a decision see one code. A trial of that clock on the present detector, made from the zero-phase generator and brought out as a macro pin, needed about 4.5 ns of delay at tt (3.7 to 6.6 ns over the corners) rather than the 1.5 ns first planned. The flags settle within 0.4 ns, but their path to the registers of `agc_ctrl` takes about 3.1 ns at the slow library corner, and a 2.5 ns lead gave -0.443 ns of setup slack in the stock flow. With the longer delay the flow closed with 0.12 ns of setup slack, and `agc_step` kept 29 to 32 cycles at the four corners. That clock was not adopted with the present detector.
