@@ -25,7 +25,7 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 6e91a52 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), which ended `SIGNOFF OPEN` for the macro, with only the rows of `signoff/pending` failing, and `SIGNOFF PASS` for the core, after 1568 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 86effc3 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23), which ended `SIGNOFF OPEN` for the macro, with only the rows of `signoff/pending` failing, and `SIGNOFF PASS` for the core, after 1413 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | State |
 |---|---|---|---|---|---|---|
@@ -36,9 +36,10 @@ The table below gives the figures of the specification's rows and of the project
 | Highest noise figure at maximum code (dB) | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | met |
 | IIP3 at code 15 (dBm) | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | met |
 | IIP3 at code 31 (dBm), stretch | at least -8 | +5.9 | +5.0 | +6.9 | +4.7 | met |
-| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.65/+1.94 | -1.95/+3.10 | -2.07/+2.23 | -0.98/+2.79 | missed at ss_cold and ss_hot, pending |
-| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -2.37/+2.81 | -2.29/+3.51 | -3.39/+4.01 | -1.81/+3.78 | missed, pending |
-| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 2.24 | 1.90 | 0.99 | 2.27 | missed, pending |
+| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.61/+1.95 | -1.90/+3.14 | -2.01/+2.23 | -0.94/+2.81 | missed at ss_cold and ss_hot, pending |
+| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -2.34/+2.83 | -2.24/+3.54 | -3.40/+4.07 | -1.78/+3.81 | missed, pending |
+| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 2.25 | 1.92 | 0.98 | 2.30 | missed, pending |
+| Nominal high and low threshold errors (dB), project rows | +-0.5 | +0.03, -0.03 | +0.59, +0.66 | +0.34, -0.03 | +1.03, +1.22 | missed at ss_cold and ss_hot, pending |
 | Settling after a 30 dB step (cycles) | at most 40 | 32 | 29 | 32 | 29 | met |
 | Code changes after settling | 0 | 0 | 0 | 0 | 0 | met |
 | Supply current at 1.8 V (mA) | at most 7 | 3.61 | | | | met |
@@ -47,8 +48,8 @@ The table below gives the figures of the specification's rows and of the project
 | Tail reference loop phase margin (deg), project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | met |
 | Code changes with an RSSI trip inside the window | 0 | 0 | | | | met |
 | Code changes with two carriers 5 MHz apart | 0 | 0 | | | | met |
-| Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 64.7 | 63.2 | 36.0 | 37.9 | met |
-| Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | -0.002 | -0.001 | -0.006 | -0.003 | met |
+| Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 64.2 | 62.6 | 35.9 | 37.7 | met |
+| Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | -0.002 | -0.002 | -0.005 | -0.003 | met |
 | Largest fine-step deviation from 1.6 dB, drawn core alone, codes 24 to 31 (dB) | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | met |
 | Model against transistors over 32 codes at 470, 600 and 862 MHz (dB) | at most 0.5 | 0.029 | 0.030 | 0.024 | 0.033 | met |
 | Steps of the model at 600 MHz (dB), project rows | 0.8 to 2.4 | 1.31 to 1.87 | 1.28 to 1.87 | 1.36 to 1.86 | 1.42 to 1.83 | met |

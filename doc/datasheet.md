@@ -109,7 +109,7 @@ The table gives every row of the specification and the project's own rows at the
 | ff_hot | ff | 1.98 | 85 | low |
 | ss_hot | ss | 1.62 | 85 | low |
 
-The figures in the table are from the CI run of commit 6e91a52 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22, 1568 s on 8 cores).
+The figures in the table are from the CI run of commit 86effc3 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 1413 s on 8 cores).
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -120,9 +120,11 @@ The figures in the table are from the CI run of commit 6e91a52 (`.ci/run` on a c
 | Noise figure (dB) | code 31, highest over 470 to 862 MHz, .noise | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | extracted core |
 | IIP3 (dBm) | code 15, tones at 600 and 625 MHz, 50 ohm reference | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | extracted core |
 | IIP3 at code 31 (dBm), stretch | same | at least -8 | +5.9 | +5.0 | +6.9 | +4.7 | extracted core |
-| High threshold error (dB) | mean -+3 sigma of 30 samples | +-2.5 | -1.65/+1.94 | -1.95/+3.10 | -2.07/+2.23 | -0.98/+2.79 | extracted core, missed at ss_cold and ss_hot |
-| Low threshold error (dB) | same | +-2.5 | -2.37/+2.81 | -2.29/+3.51 | -3.39/+4.01 | -1.81/+3.78 | extracted core, missed |
-| Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 2.24 | 1.90 | 0.99 | 2.27 | extracted core, missed |
+| High threshold error (dB) | mean -+3 sigma of 30 samples | +-2.5 | -1.61/+1.95 | -1.90/+3.14 | -2.01/+2.23 | -0.94/+2.81 | extracted core, missed at ss_cold and ss_hot |
+| Low threshold error (dB) | same | +-2.5 | -2.34/+2.83 | -2.24/+3.54 | -3.40/+4.07 | -1.78/+3.81 | extracted core, missed |
+| Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 2.25 | 1.92 | 0.98 | 2.30 | extracted core, missed |
+| High threshold error, nominal (dB) | project row, no mismatch | +-0.5 | +0.03 | +0.59 | +0.34 | +1.03 | schematic detector, missed at ss_cold and ss_hot |
+| Low threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.03 | +0.66 | -0.03 | +1.22 | schematic detector, missed at ss_cold and ss_hot |
 | Settling after a 30 dB step (clocks) | -32 to -2 dBm at 600 MHz and back | at most 40 | 32 | 29 | 32 | 29 | extracted core and logic |
 | Code changes after settling | 16 clocks after each step | 0 | 0 | 0 | 0 | 0 | extracted core and logic |
 | Code changes with an RSSI trip inside the window | last 40 clocks | 0 | 0 | | | | extracted core and logic |
@@ -131,8 +133,8 @@ The figures in the table are from the CI run of commit 6e91a52 (`.ci/run` on a c
 | Bias settling (us) | after a 1 us and a 100 us supply ramp | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | schematic |
 | Beta-multiplier loop gain peak (dB) | 1 kHz to 10 GHz | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | schematic |
 | Tail reference loop phase margin (deg) | project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | schematic |
-| Sampled swing at the low comparator's preamp gate (mV) | project row, low threshold | at least 30 | 64.7 | 63.2 | 36.0 | 37.9 | extracted core |
-| Detector error after a common-mode step (dB) | project row, 75 ns after the step | +-0.3 | -0.002 | -0.001 | -0.006 | -0.003 | extracted core |
+| Sampled swing at the low comparator's preamp gate (mV) | project row, low threshold | at least 30 | 64.2 | 62.6 | 35.9 | 37.7 | extracted core |
+| Detector error after a common-mode step (dB) | project row, 75 ns after the step | +-0.3 | -0.002 | -0.002 | -0.005 | -0.003 | extracted core |
 | Largest fine-step deviation from 1.6 dB (dB) | core alone, codes 24 to 31 | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | extracted core |
 | Model against transistors (dB) | largest over 32 codes at 470, 600 and 862 MHz | at most 0.5 | 0.029 | 0.030 | 0.024 | 0.033 | model and extracted core |
 | Smallest step of the model (dB) | project row, 600 MHz | at least 0.8 | 1.31 | 1.28 | 1.36 | 1.42 | model |
@@ -143,7 +145,7 @@ The figures in the table are from the CI run of commit 6e91a52 (`.ci/run` on a c
 | Worst setup slack (ns) | slow and fast, 5 % derate | at least 0 | 14.98 | | | | sky130_fd_sc_hd |
 | Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.214 | | | | sky130_fd_sc_hd |
 
-The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF OPEN` with 26 of 29 spec items passed and the three threshold rows failing on the pending list, and the core's ended `SIGNOFF PASS`. The threshold rows are missed under mismatch after three recorded attempts of the auto-zeroed detector (section 9).
+The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF OPEN` with 26 of 31 spec items passed and the three threshold rows and the two nominal threshold rows failing on the pending list, and the core's ended `SIGNOFF PASS`. The threshold rows are missed under mismatch after three recorded attempts of the auto-zeroed detector (section 9).
 
 ## 5. Real-number model
 
@@ -160,7 +162,7 @@ The model's figures at each corner are given below, from the same CI run. The th
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
 | Largest model error (dB) | 0.029 | 0.030 | 0.024 | 0.033 |
-| High threshold (mV, dBm) | 200.7, -3.95 | 212.6, -3.45 | 208.1, -3.64 | 225.2, -2.95 |
+| High threshold (mV, dBm) | 200.7, -3.95 | 214.2, -3.39 | 208.1, -3.64 | 225.2, -2.95 |
 | Low threshold (mV, dBm) | 114.6, -8.82 | 124.0, -8.13 | 114.6, -8.82 | 132.3, -7.57 |
 
 The 19 points that set the parameters agree by construction, so the figure is set by the other 77. The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. Under the planted ratio-rule slip (section 9) the largest step of the model rose to 2.61 to 2.67 dB over the four corners in the same CI run.
@@ -209,11 +211,11 @@ The plots are made by `make plots` (`scripts/plot_results.py`) from the run fold
 
 ## 8. Layout
 
-`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 6e91a52). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
+`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 86effc3). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
 
 ## 9. Verification status
 
-Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. The macro ends `SIGNOFF OPEN` because the three detector threshold rows stay on the pending list (`signoff/pending`) with their best figures. Three recorded attempts of the auto-zeroed detector left a threshold sigma of 0.86 to 1.23 dB against a budget of 0.39 dB, from the mismatch of the replica tail and the squarers. The core ends `SIGNOFF PASS`.
+Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. The macro ends `SIGNOFF OPEN` because the three detector threshold rows and the two nominal threshold rows stay on the pending list (`signoff/pending`) with their best figures. Three recorded attempts of the auto-zeroed detector left a threshold sigma of 0.86 to 1.23 dB against a budget of 0.39 dB, from the mismatch of the replica tail and the squarers. Three recorded attempts of a detector whose paths swap roles met the low threshold and the window at the four corners, with a low-threshold sigma of 0.46 to 0.57 dB, but left the high threshold 0.05 dB out at ss_cold and the sampled swing at 18 and 25 mV at ff_hot and ss_hot, under its 30 mV row, so it was not adopted. Three recorded attempts at centring the nominal thresholds were not adopted either, because the swing run at ff_hot stopped without a figure. In the CI run of commit 86effc3 sign-off also reports each threshold row as an error, because the out-of-reach records of the locked limits name notes by title where it expects file paths. The core ends `SIGNOFF PASS`.
 
 The planted faults below are patches that sign-off applies to a copy of the project, each caught by the check given.
 
