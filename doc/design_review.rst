@@ -293,8 +293,8 @@ over corners"). The table lists each finding and where it stands.
    * - R28
      - The shared centre tap settles the common mode in 16 ns.
      - high
-     - A diode-loaded common-mode node of about 3 kohm under the gate
-       resistors. Not adopted.
+     - Gate resistors returned to a common-mode node, an NMOS diode on
+       poly fed from a copy of ``vtail`` and decoupled by MIM. Not adopted.
      - ``detector_swing`` common-mode step in the third attempt
        (within 0.03 dB)
 
