@@ -15,8 +15,8 @@
 .param amp    = 0
 .param v_high = 1.68
 .param v_low  = 1.35
-.param t_down = 125.5n
-.param t_up   = 275.5n
+.param t_down = 151.5n
+.param t_up   = 301.5n
 .param t_edge = 1n
 
 * ------------------------------------------------------------------------------
@@ -27,8 +27,9 @@ Vdig  vdig  0 {vdig}
 Vrefs vrefs 0 1.2
 Rref  vrefs vref 1k
 
-* The common mode falls by 0.33 V just after the rising edge at 125 ns and
-* returns after the one at 275 ns, as at a coarse step of the gain code.
+* The common mode falls by 0.33 V 1.5 ns after the falling edge at 150 ns and
+* returns 1.5 ns after the one at 300 ns, where the gain code changes at the
+* start of a zero phase.
 Vcm   cm    0 pwl(0 {v_high} {t_down} {v_high} {t_down + t_edge} {v_low}
 +                 {t_up} {v_low} {t_up + t_edge} {v_high})
 Vsp   tonep cm sin(0 {amp/2} {f_rf}) ac 0.5
@@ -39,7 +40,7 @@ Cmp   inp   0 300f
 Cmn   inn   0 300f
 
 * 20 MHz clock after the kit inverter, low (zero phase) from the operating
-* point, rising edges at 25 ns + n x 50 ns
+* point, rising edges at 25 ns + n x 50 ns and falling edges at n x 50 ns
 Vclk  clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
 Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
@@ -47,10 +48,10 @@ Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas vref vtail bias
-Xdet  vdd 0 inp inn vref vbn vbp clk az azb vdet vrefh vrefl detector
-Xhi   vdd 0 vrefh vdet  clk az azb vbn vbp det_hi comparator
-Xlo   vdd 0 vdet  vrefl clk az azb vbn vbp det_lo comparator
-Xeq   vdd 0 vrefh vrefl clk az azb vbn vbp det_eq comparator
+Xdet  vdd 0 inp inn vbn vtail clk az azb ahi bhi alo blo detector
+Xhi   vdd 0 bhi ahi clk az azb vbn vbp det_hi comparator
+Xlo   vdd 0 alo blo clk az azb vbn vbp det_lo comparator
+
 * logic inputs as loads, each through an estimated route
 * The route also keeps the transient from stalling at a clock edge, which it
 * did with the inverter gate right on the latch output.
@@ -60,19 +61,15 @@ Xlhi  whi    0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
 Rwlo  det_lo wlo 200
 Cwlo  wlo    0   5f
 Xllo  wlo    0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
-Rweq  det_eq weq 200
-Cweq  weq    0   5f
-Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save inp inn xlo.gp xlo.gn
+save inp inn xlo.gp
 
 * ------------------------------------------------------------------------------
 * Pin level per source volt in the measure phase
 * ------------------------------------------------------------------------------
-* Taken from a transient as in the thresholds bench, because the detector
-* loads the pins more heavily while it zeroes.
+* Taken from a transient as in the thresholds bench
 let pin_src = 0.1
 alterparam amp = $&pin_src
 reset
@@ -91,8 +88,9 @@ destroy all
 * ------------------------------------------------------------------------------
 alterparam amp = 0
 reset
-* Each reading is the vdet side of the low comparator's preamp gate, averaged
-* over the last RF period before a falling edge, where the StrongARM samples.
+* Each reading is the path A side of the low comparator's preamp gate,
+* averaged over the last RF period before a falling edge, where the StrongARM
+* samples. Path A reads the RF in the measure phase.
 tran 20p 102n 40n
 let t_last = time[length(time) - 1]
 set idle_end = "$&t_last"
@@ -105,23 +103,24 @@ let idle = $idle_text
 * ------------------------------------------------------------------------------
 * Low threshold and common-mode step
 * ------------------------------------------------------------------------------
-* The first decision after the step is sampled 25 ns later and the first one
-* the logic uses after a coarse change 75 ns later. Final readings are taken
-* 125 ns after the step.
+* The first decision after the step falls 48.5 ns later, and the first one the
+* logic uses after a coarse change, one clock on, 98.5 ns later. Final readings
+* are taken 148.5 ns after the step. The transient runs at 10 ps, because at
+* 20 ps it stopped with a time step too small at the first rising edge after
+* the common-mode step.
 let amp_low = 0.115 / gain_pins
 alterparam amp = $&amp_low
 reset
-tran 20p 402n 40n
+tran 10p 452n 40n
 let t_last = time[length(time) - 1]
 set step_end = "$&t_last"
 meas tran low_level  avg v(xlo.gp) from=98.2n  to=99.8667n
-meas tran ref_level  avg v(xlo.gn) from=98.2n  to=99.8667n
-meas tran fall_25ns  avg v(xlo.gp) from=148.2n to=149.8667n
-meas tran fall_75ns  avg v(xlo.gp) from=198.2n to=199.8667n
-meas tran fall_final avg v(xlo.gp) from=248.2n to=249.8667n
-meas tran rise_25ns  avg v(xlo.gp) from=298.2n to=299.8667n
-meas tran rise_75ns  avg v(xlo.gp) from=348.2n to=349.8667n
-meas tran rise_final avg v(xlo.gp) from=398.2n to=399.8667n
+meas tran fall_25ns  avg v(xlo.gp) from=198.2n to=199.8667n
+meas tran fall_75ns  avg v(xlo.gp) from=248.2n to=249.8667n
+meas tran fall_final avg v(xlo.gp) from=298.2n to=299.8667n
+meas tran rise_25ns  avg v(xlo.gp) from=348.2n to=349.8667n
+meas tran rise_75ns  avg v(xlo.gp) from=398.2n to=399.8667n
+meas tran rise_final avg v(xlo.gp) from=448.2n to=449.8667n
 set low_text     = "$&low_level"
 set fall_text    = "$&fall_25ns"
 set fall_75_text = "$&fall_75ns"
@@ -150,15 +149,15 @@ let cm_late    = fall_late
 if abs(rise_late) > abs(fall_late)
   let cm_late = rise_late
 end
-echo "fall error 25 ns after the step: $&fall_error dB"
-echo "rise error 25 ns after the step: $&rise_error dB"
-echo "fall error 75 ns after the step: $&fall_late dB"
-echo "rise error 75 ns after the step: $&rise_late dB"
+echo "fall error at the first decision after the step: $&fall_error dB"
+echo "rise error at the first decision after the step: $&rise_error dB"
+echo "fall error at the first decision the logic uses: $&fall_late dB"
+echo "rise error at the first decision the logic uses: $&rise_late dB"
 * A transient that stopped early leaves the figures unprinted.
 if $idle_end < 101.9e-9
   echo "zero-input transient stopped early, no figures"
 else
-  if $step_end < 401.9e-9
+  if $step_end < 451.9e-9
     echo "step transient stopped early, no figures"
   else
     echo "swing_gate_mv = $&swing"

@@ -25,8 +25,9 @@ Cmp   inp   0 300f
 Cmn   inn   0 300f
 
 * 20 MHz clock after the kit inverter. clk is low from the operating point,
-* so the detector and comparators zero for 25 ns, measure from the rising edge
-* at 25 ns and decide at the falling edge at 50 ns.
+* so path B reads the tone and path A its taps for one zero half period, the
+* paths swap at the rising edge at 25 ns, and the comparators decide at the
+* falling edge at 50 ns.
 Vclk  clki 0 pulse({vdig} 0 24.95n 100p 100p 24.9n 50n)
 Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
@@ -34,13 +35,9 @@ Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas vref vtail bias
-Xdet  vdd 0 inp inn vref vbn vbp clk az azb vdet vrefh vrefl detector
-Xhi   vdd 0 vrefh vdet  clk az azb vbn vbp det_hi comparator
-Xlo   vdd 0 vdet  vrefl clk az azb vbn vbp det_lo comparator
-
-* A third comparator across the references gives vdet, vrefh and vrefl two
-* comparator inputs each, so kickback and settling load them equally.
-Xeq   vdd 0 vrefh vrefl clk az azb vbn vbp det_eq comparator
+Xdet  vdd 0 inp inn vbn vtail clk az azb ahi bhi alo blo detector
+Xhi   vdd 0 bhi ahi clk az azb vbn vbp det_hi comparator
+Xlo   vdd 0 alo blo clk az azb vbn vbp det_lo comparator
 
 * logic inputs as loads, each through an estimated route
 * The route also keeps the transient from stalling at a clock edge, which it
@@ -51,9 +48,6 @@ Xlhi  whi    0 0 vdig vdig nhi sky130_fd_sc_hd__inv_1
 Rwlo  det_lo wlo 200
 Cwlo  wlo    0   5f
 Xllo  wlo    0 0 vdig vdig nlo sky130_fd_sc_hd__inv_1
-Rweq  det_eq weq 200
-Cweq  weq    0   5f
-Xleq  weq    0 0 vdig vdig neq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
@@ -61,10 +55,9 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Pin level per source volt in the measure phase
 * ------------------------------------------------------------------------------
-* The detector shorts its input behind the coupling while it zeroes, so the
-* pins carry a heavier load then than in the measure phase. The gain is taken
-* from a transient over the last two periods before the decision, at the
-* tone frequency, and not from an AC run at the operating point (zero phase).
+* Taken from a transient over the last two periods before the decision, at
+* the tone frequency and with both paths running, because an AC run at the
+* operating point sees the zero phase only.
 save inp inn det_hi det_lo
 let pin_src = 0.1
 alterparam amp = $&pin_src

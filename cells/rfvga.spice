@@ -13,17 +13,15 @@ Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
 +      fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 vtail vcas vdd vss vga_core
 
 * power detector and comparators
-* vdet falls as the output power rises. The third comparator only loads the
-* references, so vdet, vrefh and vrefl each see two comparator inputs and the
-* same kickback.
-Xdet   vdd vss outp outn vref vbn vbp clk az azb vdet vrefh vrefl detector
-Xcmphi vdd vss vrefh vdet  clk az azb vbn vbp det_hi comparator
-Xcmplo vdd vss vdet  vrefl clk az azb vbn vbp det_lo comparator
-Xcmpeq vdd vss vrefh vrefl clk az azb vbn vbp det_eq comparator
+* Each comparator takes one squarer of path A and the matching one of path B,
+* so every comparator input carries one squarer output and the same load.
+Xdet   vdd vss outp outn vbn vtail clk az azb ahi bhi alo blo detector
+Xcmphi vdd vss bhi ahi clk az azb vbn vbp det_hi comparator
+Xcmplo vdd vss alo blo clk az azb vbn vbp det_lo comparator
 
 * estimated wire loads
 * tap routes 15 fF, output routes to the pins 20 fF, bias rails 50 fF, zero
-* phase lines to the three comparators 30 fF
+* phase lines to the two comparators 30 fF
 Cw_g0p g0p vss 15f
 Cw_g0n g0n vss 15f
 Cw_g1p g1p vss 15f
