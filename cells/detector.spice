@@ -25,12 +25,17 @@ Xtailn sn   vtail vss  vss  sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=7
 +      ad=11.6 as=11.6 pd=42.32 ps=42.32
 * degeneration between the tails
 Xdeg   sp   sn   vss sky130_fd_pr__res_high_po w=1 l=2
+* About 100 fF across the degeneration puts a zero at 1.2 to 2.0 GHz, just
+* above the pole of the loads against the squarer gates and role switches (1.1
+* to 1.5 GHz), so the gain holds over the band. It is sized under a full
+* cancellation, which peaks at ss_cold where the MIM is high.
+Xcdeg  sp   sn   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * input pair, short for the gain-bandwidth at 300 uA
 Xinp   on   gp   sp   vss  sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 +      ad=3.48 as=5.22 pd=13.16 ps=19.74
 Xinn   op   gn   sn   vss  sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 +      ad=3.48 as=5.22 pd=13.16 ps=19.74
-* loads, about 1.2 kohm, 0.45 V of drop
+* loads, about 1.5 kohm, 0.45 V of drop
 Xlp    vdd  op   vss sky130_fd_pr__res_high_po w=1 l=3.4
 Xln    vdd  on   vss sky130_fd_pr__res_high_po w=1 l=3.4
 .ends detector_buffer
