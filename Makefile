@@ -133,14 +133,18 @@ BAND_JOBS    ?= 2
 BAND_SIM     := signoff sim signoff/rfvga.toml thresholds --samples 0 \
                 --corner $(BAND_CORNERS) -j $(BAND_JOBS)
 
-# The 600 MHz rows are judged at the band edges too and may miss there, so a
-# miss at 470 MHz must not stop the 862 MHz run.
+# The nominal rows are judged at every frequency and may miss, so a miss must
+# not stop the next run. The last step lists the figures side by side.
 thresholds_band:
 	mkdir -p build/thresholds_band
+	-$(BAND_SIM) --out build/thresholds_band/600meg \
+		| tee build/thresholds_band/600meg.txt
 	-$(BAND_SIM) --at f_rf=470meg --out build/thresholds_band/470meg \
 		| tee build/thresholds_band/470meg.txt
 	-$(BAND_SIM) --at f_rf=862meg --out build/thresholds_band/862meg \
 		| tee build/thresholds_band/862meg.txt
+	@grep -h '^thresholds ' build/thresholds_band/*meg.txt \
+		| sed -e 's/:.*high_err_db=/ high_err_db=/' -e 's/, window_db.*//'
 
 # Datasheet plots from the last whole sign-off
 plots: pydeps
