@@ -46,7 +46,7 @@ Xbf7 f7i 0 0 vdig vdig f7 sky130_fd_sc_hd__buf_2
 * Device under test
 * ------------------------------------------------------------------------------
 Xdut vdd 0 inp inn outp outn c0 c1 c2 c3 f1 f2 f3 f4 f5 f6 f7 clk vref
-+    det_hi det_lo rfvga
++    det_hi det_lo clk_logic rfvga
 
 * mixer load
 Clp outp 0 300f

@@ -133,9 +133,45 @@ Xban   az   azb  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends zero_phase
 
 * ------------------------------------------------------------------------------
+* Logic clock from the zero phase
+* ------------------------------------------------------------------------------
+* clk_logic rises a fixed chain delay after az, so the gain code changes early
+* in the zero phase and never before the flags have settled.
+.subckt logic_clock vdd vss az clk_logic
+* delay chain, long channels for about 0.6 ns a stage at tt, slowing with the
+* process as the logic does
+Xl1p   l1   az   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.2
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl1n   l1   az   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=1.2
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xl2p   l2   l1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.2
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl2n   l2   l1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=1.2
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xl3p   l3   l2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.2
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl3n   l3   l2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=1.2
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xl4p   l4   l3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.2
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl4n   l4   l3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=1.2
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pin drivers, sized for the route and the logic's clock root
+Xq1p   lq   l4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq1n   lq   l4   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq2p   clk_logic lq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
++      ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xq2n   clk_logic lq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
++      ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends logic_clock
+
+* ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
-.subckt detector vdd vss inp inn vbn vtail clk az azb ahi bhi alo blo
+.subckt detector vdd vss inp inn vbn vtail clk az azb ahi bhi alo blo clk_logic
 
 * PMOS copy of vtail
 Xtdn   vtp  vtail vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
@@ -179,6 +215,7 @@ Xvbc   vb   vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * phases
 Xphase vdd vss clk az azb zero_phase
 Xswap  vdd vss az azb ra rb swap_phase
+Xlclk  vdd vss az clk_logic logic_clock
 
 * paths
 Xbufa  vdd vss inp inn k vtail oap oan detector_buffer

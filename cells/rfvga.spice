@@ -2,7 +2,7 @@
 * rfvga.spice  top of the RF VGA macro
 * ------------------------------------------------------------------------------
 .subckt rfvga vdd vss inp inn outp outn csel0 csel1 csel2 csel3
-+ fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 clk vref det_hi det_lo
++ fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 clk vref det_hi det_lo clk_logic
 
 * bias
 Xbias vdd vss vbn vbp vbg vcas vref vtail bias
@@ -15,7 +15,7 @@ Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
 * power detector and comparators
 * Each comparator takes one squarer of path A and the matching one of path B,
 * so every comparator input carries one squarer output and the same load.
-Xdet   vdd vss outp outn vbn vtail clk az azb ahi bhi alo blo detector
+Xdet   vdd vss outp outn vbn vtail clk az azb ahi bhi alo blo clk_logic detector
 Xcmphi vdd vss bhi ahi clk az azb vbn vbp det_hi comparator
 Xcmplo vdd vss alo blo clk az azb vbn vbp det_lo comparator
 
