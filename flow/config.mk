@@ -20,6 +20,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The flags' paths are repaired to half a nanosecond beyond the macro's edge.
+export SETUP_SLACK_MARGIN = 0.5
+
 # At 0.1 ns the flow stopped at 0.096 ns, just short of its own margin.
 export HOLD_SLACK_MARGIN = 0.2
 
