@@ -16,6 +16,11 @@ module logic_bench;
   localparam real BEAT_HZ    = 5e6;
   localparam real PI         = 3.14159265358979;
 
+  // clk_logic after the falling edge of clk: the logic_clock figure at tt for
+  // the nominal loop, the latest edge of its row for the narrow-window loop
+  localparam real EDGE_NOMINAL_NS = 3.4;
+  localparam real EDGE_LATEST_NS  = 6.0;
+
   logic clk     = 1'b0;
   logic rst_n   = 1'b1;
   logic rssi1   = 1'b0;
@@ -28,6 +33,11 @@ module logic_bench;
   bit   force_flags = 1'b0;
   logic forced_hi   = 1'b0;
   logic forced_lo   = 1'b0;
+
+  // falling edges of clk, and code changes outside the zero phase
+  realtime last_fall    = 0.0;
+  int      outside_zero = 0;
+  bit      monitor_on   = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Loops
@@ -48,10 +58,27 @@ module logic_bench;
     assign det_hi = (force_flags && n == 0) ? forced_hi : model_hi;
     assign det_lo = (force_flags && n == 0) ? forced_lo : model_lo;
 
+    // The macro's clk_logic follows clk inverted, one chain delay late. It is
+    // high from power-up, as the zero phase is.
+    logic clk_logic = 1'b1;
+
+    always @(negedge clk) clk_logic <= #((n == 0) ? EDGE_NOMINAL_NS : EDGE_LATEST_NS) 1'b1;
+    always @(posedge clk) clk_logic <= #((n == 0) ? EDGE_NOMINAL_NS : EDGE_LATEST_NS) 1'b0;
+
     agc_ctrl agc (
-      .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
+      .clk(clk_logic), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
       .rssi1(rssi1), .rssi2(rssi2), .code(code), .csel(csel), .fsel(fsel)
     );
+
+    // Both halves of a decision must see one code, so every change other than
+    // a reset falls after a falling edge of clk and before the next rising one.
+    always @(code or csel or fsel)
+      if (monitor_on && rst_n === 1'b1 && !(clk === 1'b0 && $realtime > last_fall)) begin
+        outside_zero++;
+        if (outside_zero <= 5)
+          $display("code change outside the zero phase, %s, at %0t",
+                   (n == 0) ? "nominal model" : "narrow-window model", $realtime);
+      end
 
     rfvga_model model (
       .clk(clk), .csel(csel), .fsel(fsel), .in_vpk(in_vpk), .freq_hz(freq_hz),
@@ -59,8 +86,11 @@ module logic_bench;
     );
   end
 
-  // rising edges at 25 ns + n x 50 ns
+  // rising edges at 25 ns + n x 50 ns, falling edges at n x 50 ns
   always #25 clk = ~clk;
+
+  always @(negedge clk)
+    last_fall = $realtime;
 
   // ---------------------------------------------------------------------------
   // Levels
@@ -152,8 +182,8 @@ module logic_bench;
     end
   endtask
 
-  // The code changes just after a rising edge and the flags at the falling
-  // edge, so 1 ns after a rising edge both are stable. Inputs also change
+  // The flags change at the falling edge and the code one logic clock delay
+  // later, so 1 ns after a rising edge both are stable. Inputs also change
   // there, so the next falling edge decides on the new level.
   task automatic tick(input int count);
     repeat (count) begin
@@ -180,7 +210,6 @@ module logic_bench;
       thermometer[k] = (k <= fine);
   endfunction
 
-  bit         monitor_on    = 1'b0;
   bit         reset_between = 1'b0;
   int         jumps         = 0;
   int         bad_decodes   = 0;
@@ -655,6 +684,8 @@ module logic_bench;
     // -------------------------------------------------------------------------
     check(jumps == 0, "the code moves at most one step per edge", $sformatf("%0d jumps", jumps));
     check(bad_decodes == 0, "csel and fsel decode the code at every edge", $sformatf("%0d edges", bad_decodes));
+    check(outside_zero == 0, "the code changes only in the zero phase",
+          $sformatf("%0d changes outside it", outside_zero));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
