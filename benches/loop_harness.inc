@@ -24,15 +24,23 @@ Vrs2 rssi2 0 0
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-Aflags [clk rst_n det_hi det_lo rssi1 rssi2] [d_clk d_rst_n d_hi d_lo d_rs1 d_rs2] to_digital
-Alogic [d_clk d_rst_n d_hi d_lo d_rs1 d_rs2]
+* The logic runs on the macro's clk_logic, taken at the logic's clock root
+* behind its route. clk itself stays in digital form for the decks' own
+* sources that decide at its falling edge.
+Rwck clk_logic wck 300
+Cwck wck 0 20f
+Xlck wck 0 0 vdig vdig nck sky130_fd_sc_hd__clkbuf_16
+Aclk   [clk] [d_clk] to_digital
+Aflags [wck rst_n det_hi det_lo rssi1 rssi2] [d_clk_logic d_rst_n d_hi d_lo d_rs1 d_rs2] to_digital
+Alogic [d_clk_logic d_rst_n d_hi d_lo d_rs1 d_rs2]
 +      [d_c4 d_c3 d_c2 d_c1 d_c0 d_cs3 d_cs2 d_cs1 d_cs0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1] agc
 Acode  [d_c4 d_c3 d_c2 d_c1 d_c0] [k4 k3 k2 k1 k0] to_analog
 Apins  [d_cs3 d_cs2 d_cs1 d_cs0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1]
 +      [c3i c2i c1i c0i f7i f6i f5i f4i f3i f2i f1i] to_analog
 
 * The comparator outputs are read 100 ps after they cross half supply and the
-* logic answers 300 ps after the clock, well inside the 25 ns half period.
+* logic answers 300 ps after the edge of clk_logic, so the code changes early
+* in the zero phase.
 .model to_digital adc_bridge in_low={vdig/2} in_high={vdig/2} rise_delay=100p fall_delay=100p
 .model agc        d_cosim    simulation="$ROOT/build/cosim/agc_cosim.so" delay=300p
 .model to_analog  dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=100p t_fall=100p
@@ -57,7 +65,7 @@ Bcode code 0 V = (16 * v(k4) + 8 * v(k3) + 4 * v(k2) + 2 * v(k1) + v(k0)) / {vdi
 * Device under test
 * ------------------------------------------------------------------------------
 Xdut vdd 0 inp inn outp outn c0 c1 c2 c3 f1 f2 f3 f4 f5 f6 f7 clk vref
-+    det_hi det_lo rfvga
++    det_hi det_lo clk_logic rfvga
 
 * mixer load
 Clp outp 0 300f
