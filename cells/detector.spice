@@ -59,16 +59,33 @@ Xref1  r    mid  s    vss  sky130_fd_pr__nfet_01v8 w=6 l=0.5
 Xref2  r    mid  s    vss  sky130_fd_pr__nfet_01v8 w=6 l=0.5
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
 * reference current mirrored into the output
-* Short devices, because the diode must leave the reference drain room at
-* ss_cold. Their mismatch is quiescent and cancels.
-Xdio   r    r    vdd  vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15
-+      ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xmir   out  r    vdd  vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15
-+      ad=1.74 as=1.74 pd=12.58 ps=12.58
-* output load and averaging, about 40 kohm and 64 fF, 3.2 ns in the measure
-* phase and 5.8 ns with the sampling capacitor in the zero phase
+* Low-voltage cascode, so the source stays far above the load at the hot
+* corners while the reference drains keep the room of one short wide diode at
+* ss_cold. Mirror mismatch is quiescent and cancels.
+Xdio   rm   r    vdd  vdd  sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6
++      ad=5.22 as=6.96 pd=19.74 ps=26.32
+Xmir   om   r    vdd  vdd  sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6
++      ad=5.22 as=6.96 pd=19.74 ps=26.32
+* cascodes, wells on their sources to match the bias diode
+Xcdi   r    cg   rm   rm   sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4
++      ad=3.48 as=5.22 pd=13.16 ps=19.74
+Xcmi   out  cg   om   om   sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4
++      ad=3.48 as=5.22 pd=13.16 ps=19.74
+
+* cascode gate
+* A diode at about three times the cascode density, so the mirror devices keep
+* about one cascode overdrive across them over corners.
+Xcbd   cg   cg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1.5
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcbs   cg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output load and averaging, about 50 kohm at tt
+* The MIM is small because the cascoded source leaves the load alone on the
+* output, so the zero phase still settles in 4.6 ns at tt and 6.4 ns at
+* ss_cold with the sampling capacitor.
 Xout   out  vb   vss sky130_fd_pr__res_high_po w=1 l=150
-Xavg   out  vss  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+Xavg   out  vss  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 .ends detector_squarer
 
 * ------------------------------------------------------------------------------
