@@ -23,11 +23,12 @@ The table below gives the operating point of the low squarer of path A, which ho
 | Pair Vds / Vdsat, high squarer at its tap (V) | | 0.176 / 0.112 | 0.413 / 0.209 | |
 | Mirror output resistance (kohm) | 1039 | 1823 | 423 | 730 |
 | Pair drain resistance (kohm) | 125 | 150 | 104 | 118 |
+| Source, every device on the output (kohm) | 146 | 197 | 103 | 134 |
 | Load (kohm) | 49.1 | 53.7 | 43.7 | 42.8 |
 | Output, zero phase (kohm) | 36.7 | 42.2 | 30.7 | 32.5 |
 | Zero-phase time constant (ns) | 4.6 | 6.4 | 3.3 | 3.6 |
 
-The mirror now stays above nine times the load at every corner. The pair's own drain resistance is the larger remaining term, at about 2.4 times the load at ff_hot. A cascode on the pair does not fit, because the high squarer's pair keeps only 64 mV above Vdsat at its tap at ss_cold.
+The mirror now stays above nine times the load at every corner. The pair's own drain resistance is the larger remaining term, and the whole source stands at 2.4 times the load at ff_hot. A cascode on the pair does not fit, because the high squarer's pair keeps only 64 mV above Vdsat at its tap at ss_cold.
 
 The table below gives `detector_swing` after the change, each from `signoff sim signoff/rfvga.toml detector_swing --corner C --schematic` on 2026-12-23.
 
