@@ -41,7 +41,7 @@ Xln    vdd  on   vss sky130_fd_pr__res_high_po w=1 l=3.4
 * The pair and two reference devices of the same size share one tail, so the
 * pair current less the reference current is K v^2 / 2 whatever the gate
 * common mode and the tail current.
-.subckt detector_squarer vdd vss gp gn vbn vb out
+.subckt detector_squarer vdd vss gp gn vbn vb out load=150
 * gate midpoint for the reference devices
 Xmp    gp   mid  vss sky130_fd_pr__res_high_po w=0.35 l=40
 Xmn    gn   mid  vss sky130_fd_pr__res_high_po w=0.35 l=40
@@ -84,7 +84,7 @@ Xcbs   cg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * The MIM is small because the cascoded source leaves the load alone on the
 * output, so the zero phase still settles in 4.6 ns at tt and 6.4 ns at
 * ss_cold with the sampling capacitor.
-Xout   out  vb   vss sky130_fd_pr__res_high_po w=1 l=150
+Xout   out  vb   vss sky130_fd_pr__res_high_po w=1 l={load}
 Xavg   out  vss  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 .ends detector_squarer
 
@@ -152,7 +152,7 @@ Xban   az   azb  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
-.subckt detector vdd vss inp inn vbn vtail clk az azb ahi bhi alo blo
+.subckt detector vdd vss inp inn vbn vtail vref clk az azb ahi bhi alo blo
 
 * PMOS copy of vtail
 Xtdn   vtp  vtail vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
@@ -172,16 +172,46 @@ Xrk    kt   vss  vss sky130_fd_pr__res_high_po w=1 l=10
 Xkc    k    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * tap string
-* It hangs from vdd with 20 uA from vtail, so its centre sits at the buffer
-* output level and every tap is a poly ratio times vref. The taps centre the
-* nominal thresholds between ss_cold and ff_hot.
+* It hangs from vdd with about 18 uA, so its centre sits at the buffer output
+* level and every tap is a poly ratio times vref. The taps centre the nominal
+* thresholds between ss_cold and ff_hot.
 Xs1    vdd  hp   vss sky130_fd_pr__res_high_po w=1 l=65.98
 Xs2    hp   lp   vss sky130_fd_pr__res_high_po w=1 l=4.54
 Xs3    lp   ln   vss sky130_fd_pr__res_high_po w=1 l=14.45
 Xs4    ln   hn   vss sky130_fd_pr__res_high_po w=1 l=4.54
 Xs5    hn   sb   vss sky130_fd_pr__res_high_po w=1 l=5
-Xssk   sb   vtail vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
+
+* tap current
+* The string current is vref / 4 over a poly resistor, forced by an amplifier
+* of its own through one pass device. No mirror lies between the taps and vref,
+* because every percent of tap current moves both thresholds by 0.09 dB.
+Xtu1   vref tu1  vss sky130_fd_pr__res_high_po w=0.35 l=160
+Xtu2   tu1  tu2  vss sky130_fd_pr__res_high_po w=0.35 l=160
+Xtu3   tu2  ts   vss sky130_fd_pr__res_high_po w=0.35 l=160
+Xtu4   ts   vss  vss sky130_fd_pr__res_high_po w=0.35 l=160
+* pass device and set resistor, about 17 kohm
+Xtpa   sb   tg   tf   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtrs   tf   vss  vss sky130_fd_pr__res_high_po w=1 l=50.4
+* amplifier tail, 10 uA from vtail at a low density for room at ss_cold
+Xtbn   tb   vtail vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtbp   tb   tb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
++      ad=2.9 as=4.35 pd=11.16 ps=16.74
+Xtot   ot   tb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
++      ad=2.9 as=4.35 pd=11.16 ps=16.74
+* large pair and loads for under 2 mV of offset against 0.3 V
+Xte1   oa   ts   ot   ot   sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
++      ad=2.32 as=4.64 pd=8.58 ps=17.16
+Xte2   tg   tf   ot   ot   sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
++      ad=2.32 as=4.64 pd=8.58 ps=17.16
+Xtl1   oa   oa   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtl2   tg   oa   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole on the pass gate
+Xtc    tg   vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * decoupling, so RF reaching a squarer that holds its tap stays under 5 %
 Xdhp   hp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xdlp   lp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -239,8 +269,10 @@ Xtbln  ln   ra   qbln qbln sky130_fd_pr__pfet_01v8 w=8 l=0.15
 +      ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * squarers, one of each path per comparator
-Xsah   vdd vss qahp qahn vbn vb ahi detector_squarer
-Xsbh   vdd vss qbhp qbhn vbn vb bhi detector_squarer
+* The high squarers take half the load, so their pairs keep drain room at the
+* tap and read a common-mode difference between the roles at under 1 mdB/mV.
+Xsah   vdd vss qahp qahn vbn vb ahi detector_squarer load=75
+Xsbh   vdd vss qbhp qbhn vbn vb bhi detector_squarer load=75
 Xsal   vdd vss qalp qaln vbn vb alo detector_squarer
 Xsbl   vdd vss qblp qbln vbn vb blo detector_squarer
 .ends detector

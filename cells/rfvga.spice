@@ -15,7 +15,7 @@ Xcore  g0p g0n g1p g1n g2p g2n g3p g3n outp outn csel0 csel1 csel2 csel3
 * power detector and comparators
 * Each comparator takes one squarer of path A and the matching one of path B,
 * so every comparator input carries one squarer output and the same load.
-Xdet   vdd vss outp outn vbn vtail clk az azb ahi bhi alo blo detector
+Xdet   vdd vss outp outn vbn vtail vref clk az azb ahi bhi alo blo detector
 Xcmphi vdd vss bhi ahi clk az azb vbn vbp det_hi comparator
 Xcmplo vdd vss alo blo clk az azb vbn vbp det_lo comparator
 
