@@ -80,7 +80,7 @@ Xcbd   cg   cg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1.5
 Xcbs   cg   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output load and averaging, about 50 kohm at tt
+* output load and averaging, about 50 kohm at tt with the full load
 * The MIM is small because the cascoded source leaves the load alone on the
 * output, so the zero phase still settles in 4.6 ns at tt and 6.4 ns at
 * ss_cold with the sampling capacitor.
@@ -173,8 +173,7 @@ Xkc    k    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * tap string
 * It hangs from vdd with about 18 uA, so its centre sits at the buffer output
-* level and every tap is a poly ratio times vref. The taps centre the nominal
-* thresholds between ss_cold and ff_hot.
+* level and every tap is a poly ratio times vref.
 Xs1    vdd  hp   vss sky130_fd_pr__res_high_po w=1 l=65.98
 Xs2    hp   lp   vss sky130_fd_pr__res_high_po w=1 l=4.54
 Xs3    lp   ln   vss sky130_fd_pr__res_high_po w=1 l=14.45

@@ -23,7 +23,7 @@ The small-signal gain from the pins to a squarer gate at 666 MHz is 0.89 at tt a
 
 ## 2. Estimator
 
-The threshold terms were apportioned with a fast estimator before the bench runs. For each sample it runs the bias and the detector, with 16 fF on each squarer output and no comparators, through one zero and one measure half period with the tone at the nominal threshold and 0.25 dB above it. It takes the threshold error from the change of the A - B difference between the two phases, interpolated in power. Groups were made quiet in scratch copies by giving their instances a very large `mult`. The estimator leaves the comparator out, so its sigma falls short of the bench's.
+The threshold terms were apportioned with a fast estimator before the bench runs. For each sample it runs the bias and the detector, with 16 fF on each squarer output and no comparators, through one zero and one measure half period with the tone at the nominal threshold and 0.25 dB above it. It takes the threshold error from the change of the A - B difference between the two phases, interpolated in power. Groups were made quiet in scratch copies by giving their instances a very large `mult`. The estimator leaves the comparator out, so its sigma falls short of the bench's. It is kept as bench `threshold_estimate`, which is not a sign-off row.
 
 The table below gives the estimator's sigma over 12 samples for the second attempt.
 
