@@ -38,7 +38,7 @@ Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas vref vtail bias
-Xdet  vdd 0 inp inn vbn vtail clk az azb ahi bhi alo blo clk_logic detector
+Xdet  vdd 0 inp inn vbn vtail vref clk az azb ahi bhi alo blo clk_logic detector
 Xhi   vdd 0 bhi ahi clk az azb vbn vbp det_hi comparator
 Xlo   vdd 0 alo blo clk az azb vbn vbp det_lo comparator
 

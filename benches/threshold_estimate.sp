@@ -34,7 +34,7 @@ Xck   clki 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 * Circuit
 * ------------------------------------------------------------------------------
 Xbias vdd 0 vbn vbp vbg vcas vref vtail bias
-Xdet  vdd 0 inp inn vbn vtail vref clk az azb ahi bhi alo blo detector
+Xdet  vdd 0 inp inn vbn vtail vref clk az azb ahi bhi alo blo clk_logic detector
 
 * comparator inputs in the measure phase
 Cahi  ahi   0 16f
