@@ -191,6 +191,62 @@ Xq2n   clk_logic lq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 .ends logic_clock
 
 * ------------------------------------------------------------------------------
+* Tap string and its current
+* ------------------------------------------------------------------------------
+* The amplifier output and the pass-device gate are apart for the loop bench.
+.subckt tap_string_open vdd vss vref vtail hp lp ln hn ota pgate
+* tap string
+* It hangs from vdd with about 18 uA, so its centre sits at the buffer output
+* level and every tap is a poly ratio times vref.
+Xs1    vdd  hp   vss sky130_fd_pr__res_high_po w=1 l=66.06
+Xs2    hp   lp   vss sky130_fd_pr__res_high_po w=1 l=4.27
+Xs3    lp   ln   vss sky130_fd_pr__res_high_po w=1 l=14.82
+Xs4    ln   hn   vss sky130_fd_pr__res_high_po w=1 l=4.27
+Xs5    hn   sb   vss sky130_fd_pr__res_high_po w=1 l=5.09
+
+* tap current
+* The string current is vref / 4 over a poly resistor, forced by an amplifier
+* of its own through one pass device. No mirror lies between the taps and vref,
+* because every percent of tap current moves both thresholds by 0.09 dB.
+Xtu1   vref tu1  vss sky130_fd_pr__res_high_po w=0.35 l=160
+Xtu2   tu1  tu2  vss sky130_fd_pr__res_high_po w=0.35 l=160
+Xtu3   tu2  ts   vss sky130_fd_pr__res_high_po w=0.35 l=160
+Xtu4   ts   vss  vss sky130_fd_pr__res_high_po w=0.35 l=160
+* pass device and set resistor, about 17 kohm
+Xtpa   sb   pgate tf   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtrs   tf   vss  vss sky130_fd_pr__res_high_po w=1 l=50.4
+* amplifier tail, 10 uA from vtail at a low density for room at ss_cold
+Xtbn   tb   vtail vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtbp   tb   tb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
++      ad=2.9 as=4.35 pd=11.16 ps=16.74
+Xtot   ot   tb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
++      ad=2.9 as=4.35 pd=11.16 ps=16.74
+* large pair and loads for under 2 mV of offset against 0.3 V
+Xte1   oa   ts   ot   ot   sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
++      ad=2.32 as=4.64 pd=8.58 ps=17.16
+Xte2   ota  tf   ot   ot   sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
++      ad=2.32 as=4.64 pd=8.58 ps=17.16
+Xtl1   oa   oa   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtl2   ota  oa   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole on the amplifier output
+Xtc    ota  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* decoupling, so RF reaching a squarer that holds its tap stays under 5 %
+Xdhp   hp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xdlp   lp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xdln   ln   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xdhn   hn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends tap_string_open
+
+.subckt tap_string vdd vss vref vtail hp lp ln hn
+X1     vdd  vss  vref vtail hp lp ln hn tg tg tap_string_open
+.ends tap_string
+
+* ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
 .subckt detector vdd vss inp inn vbn vtail vref clk az azb ahi bhi alo blo clk_logic
@@ -212,51 +268,8 @@ Xkd    k    k    kt   vss  sky130_fd_pr__nfet_01v8 w=6.4 l=0.15
 Xrk    kt   vss  vss sky130_fd_pr__res_high_po w=1 l=10
 Xkc    k    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* tap string
-* It hangs from vdd with about 18 uA, so its centre sits at the buffer output
-* level and every tap is a poly ratio times vref.
-Xs1    vdd  hp   vss sky130_fd_pr__res_high_po w=1 l=65.98
-Xs2    hp   lp   vss sky130_fd_pr__res_high_po w=1 l=4.54
-Xs3    lp   ln   vss sky130_fd_pr__res_high_po w=1 l=14.45
-Xs4    ln   hn   vss sky130_fd_pr__res_high_po w=1 l=4.54
-Xs5    hn   sb   vss sky130_fd_pr__res_high_po w=1 l=5
-
-* tap current
-* The string current is vref / 4 over a poly resistor, forced by an amplifier
-* of its own through one pass device. No mirror lies between the taps and vref,
-* because every percent of tap current moves both thresholds by 0.09 dB.
-Xtu1   vref tu1  vss sky130_fd_pr__res_high_po w=0.35 l=160
-Xtu2   tu1  tu2  vss sky130_fd_pr__res_high_po w=0.35 l=160
-Xtu3   tu2  ts   vss sky130_fd_pr__res_high_po w=0.35 l=160
-Xtu4   ts   vss  vss sky130_fd_pr__res_high_po w=0.35 l=160
-* pass device and set resistor, about 17 kohm
-Xtpa   sb   tg   tf   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtrs   tf   vss  vss sky130_fd_pr__res_high_po w=1 l=50.4
-* amplifier tail, 10 uA from vtail at a low density for room at ss_cold
-Xtbn   tb   vtail vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtbp   tb   tb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
-+      ad=2.9 as=4.35 pd=11.16 ps=16.74
-Xtot   ot   tb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
-+      ad=2.9 as=4.35 pd=11.16 ps=16.74
-* large pair and loads for under 2 mV of offset against 0.3 V
-Xte1   oa   ts   ot   ot   sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
-+      ad=2.32 as=4.64 pd=8.58 ps=17.16
-Xte2   tg   tf   ot   ot   sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2
-+      ad=2.32 as=4.64 pd=8.58 ps=17.16
-Xtl1   oa   oa   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtl2   tg   oa   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dominant pole on the pass gate
-Xtc    tg   vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* decoupling, so RF reaching a squarer that holds its tap stays under 5 %
-Xdhp   hp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xdlp   lp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xdln   ln   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xdhn   hn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* taps
+Xtaps  vdd  vss  vref vtail hp lp ln hn tap_string
 
 * squarer output level, about 0.7 vdd with the squarers' quiescent load
 Xvbt   vdd  vb   vss sky130_fd_pr__res_high_po w=1 l=22
