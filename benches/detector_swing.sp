@@ -15,8 +15,8 @@
 .param amp    = 0
 .param v_high = 1.68
 .param v_low  = 1.35
-.param t_down = 151.5n
-.param t_up   = 301.5n
+.param t_down = 154n
+.param t_up   = 304n
 .param t_edge = 1n
 
 * ------------------------------------------------------------------------------
@@ -27,9 +27,9 @@ Vdig  vdig  0 {vdig}
 Vrefs vrefs 0 1.2
 Rref  vrefs vref 1k
 
-* The common mode falls by 0.33 V 1.5 ns after the falling edge at 150 ns and
-* returns 1.5 ns after the one at 300 ns, where the gain code changes at the
-* start of a zero phase.
+* The common mode falls by 0.33 V 4 ns after the falling edge at 150 ns and
+* returns 4 ns after the one at 300 ns, where clk_logic changes the gain code
+* early in the zero phase (3.4 ns at tt, 2.3 to 5.0 ns over the corners).
 Vcm   cm    0 pwl(0 {v_high} {t_down} {v_high} {t_down + t_edge} {v_low}
 +                 {t_up} {v_low} {t_up + t_edge} {v_high})
 Vsp   tonep cm sin(0 {amp/2} {f_rf}) ac 0.5
@@ -103,9 +103,9 @@ let idle = $idle_text
 * ------------------------------------------------------------------------------
 * Low threshold and common-mode step
 * ------------------------------------------------------------------------------
-* The first decision after the step falls 48.5 ns later, and the first one the
-* logic uses after a coarse change, one clock on, 98.5 ns later. Final readings
-* are taken 148.5 ns after the step. The transient runs at 10 ps, because at
+* The first decision after the step falls 46 ns later, and the first one the
+* logic uses after a coarse change, one clock on, 96 ns later. Final readings
+* are taken 146 ns after the step. The transient runs at 10 ps, because at
 * 20 ps it stopped with a time step too small at the first rising edge after
 * the common-mode step.
 let amp_low = 0.115 / gain_pins
