@@ -16,9 +16,10 @@ set of cases (C1 to C4) came from a later reading of the plan and the
 specification. The auto-zeroed detector and the ss_hot corner were reviewed
 in the same way (section 3, R13 to R18), and so were the detector whose
 paths swap roles and the centring of the thresholds (section 4, R19, R20 and
-R24 to R28). Faults found while building are listed in section 5, and each
-has a note in ``doc/notes``. Section 6 lists the planted faults with the
-check that catches each.
+R24 to R28), and its completion with the logic's clock edge (section 5, R29
+to R32). Faults found while building are listed in section 6, and each has a
+note in ``doc/notes``. Section 7 lists the planted faults with the check that
+catches each.
 
 Severity is *high* where a limit of the specification fails, *medium* where a
 figure loses its margin or a bench cannot judge its row, and *low* where only
@@ -266,39 +267,92 @@ over corners"). The table lists each finding and where it stands.
        roles at about 0.3 dB per mV.
      - high
      - Squarer less a reference device on the pair's gate midpoint, tap
-       centred on that midpoint. Built in the swapped paths, not adopted.
-     - ``thresholds`` with 30 samples in the three attempts
+       centred on that midpoint. Adopted with the fourth attempt.
+     - ``thresholds`` with 30 samples at four corners, CI run at 319ca79
    * - R25
      - A degenerated buffer at the present current has about 1 GHz of
        gain-bandwidth and loses 3.1 dB from 600 to 862 MHz.
      - high
-     - Buffers of 0.3 mA a side shared by both comparators. Built, the
-       thresholds still rose 1.4 to 1.8 dB at 862 MHz. Not adopted.
-     - ``thresholds`` at 470 and 862 MHz in the third attempt,
-       ``gain_band``, ``supply`` (5.03 mA)
+     - Buffers of 0.3 mA a side shared by both comparators, with a MIM
+       across the degeneration on the load pole. Adopted with the fourth
+       attempt.
+     - ``make thresholds_band``, ``gain_band`` and ``supply`` in the CI
+       run at 319ca79
    * - R26
      - With the code changing at the rising edge each reading of the
        swapped paths mixes two codes.
      - high
-     - Logic clocked from the falling edge of ``clk`` delayed about
-       4.5 ns at tt, made beside the zero-phase generator. Tried with
-       the present detector, not adopted with it.
-     - ``agc_step`` at four corners and the stock flow in that trial
-       (note "Detector paths that swap roles")
+     - ``agc_ctrl`` on ``clk_logic``, made from the zero-phase generator
+       3.4 ns after the falling edge of ``clk`` at tt. Adopted.
+     - ``agc_step`` at four corners, ``logic_clock`` rows, CI run at
+       319ca79
    * - R27
      - The buffer's output offset reaches the squarer in the RF role only.
      - medium
-     - Buffer pair 24/0.15 um in four fingers, degenerated. Not adopted.
-     - ``thresholds`` with 30 samples in the three attempts
+     - Buffer pair 24/0.15 um in four fingers, degenerated. Adopted.
+     - ``thresholds`` with 30 samples at four corners, CI run at 319ca79
    * - R28
      - The shared centre tap settles the common mode in 16 ns.
      - high
      - Gate resistors returned to a common-mode node, an NMOS diode on
-       poly fed from a copy of ``vtail`` and decoupled by MIM. Not adopted.
-     - ``detector_swing`` common-mode step in the third attempt
-       (within 0.03 dB)
+       poly fed from a copy of ``vtail`` and decoupled by MIM. Adopted.
+     - ``detector_cm_step`` at four corners, CI run at 319ca79
 
-5. Faults found while building
+5. Review of the completed swapped paths
+=======================================
+
+The swapped paths were completed and adopted in a fourth attempt, and the
+logic moved to a clock edge that the macro makes after the falling edge of
+``clk``. A reviewer who had no part in the change read the plan, the
+netlists, the logic and the detector notes without running the circuit. The
+table lists each finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A code register on the falling edge with the flags read at the
+       rising edge drops the decision after each move, so the loop steps
+       every second clock and the 30 dB step takes 41 to 47 cycles.
+     - high
+     - Not built. ``agc_ctrl`` runs on ``clk_logic``, and the logic bench
+       fails on a code change outside the zero phase.
+     - ``agc_step`` at four corners, ``logic_bench``, CI run at 319ca79
+   * - R30
+     - The delayed edge is earliest at ff, 1.98 V and -40 C, which no
+       locked corner covers, and the fast library is timed there.
+     - high
+     - Each library is timed against the edge at its own process (4.0 ns
+       slow, 2.0 ns fast). Rows ``logic_clock_lead`` and
+       ``logic_clock_late`` hold the macro to those figures, and the
+       crossing ``ff_cold`` measures the earliest edge (2.26 ns).
+     - ``logic_flow`` and ``logic_clock`` in the CI run at 319ca79,
+       ``make crossings``
+   * - R31
+     - The squarer-offset line assumed a 170 mV tap where the built gain
+       to the squarer gates gives about 75 mV.
+     - medium
+     - Budget restated at 0.40 dB sigma. The cascoded squarer source and
+       the tap chain from ``vref`` leave 0.18 to 0.22 dB (high) and 0.31
+       to 0.36 dB (low) over 30 samples.
+     - ``thresholds`` with 30 samples at four corners, CI run at 319ca79
+   * - R32
+     - Taps centred on the nominal spread put th_high at -2.7 dB at
+       ss_cold, because the sigma differs between corners.
+     - high
+     - Taps set to the middle of the extremes of mean -+3 sigma over the
+       four corners, which lies within 0.14 dB of the middle of the
+       nominal spread after the tap chain was fixed.
+     - ``thresholds`` with 30 samples and the nominal rows, CI run at
+       319ca79
+
+6. Faults found while building
 ==============================
 
 The table lists the faults met while building that changed a block's
@@ -366,14 +420,31 @@ own notes there, with cause and fix.
    * - Swapped detector paths meet th_low and window but leave 18 and
        25 mV of swing at ff_hot and ss_hot and th_high 0.05 dB out at
        ss_cold
-     - Three recorded attempts, not adopted; the present detector stays
+     - Three recorded attempts, not adopted then; the fourth attempt
+       completed and adopted them
      - "Detector paths that swap roles"
+   * - Squarer gain follows the short PMOS mirror's output resistance,
+       18 mV of swing at ff_hot
+     - Low-voltage cascode on the reference mirror
+     - "Detector: squarer output source"
+   * - Both thresholds move 0.35 dB sigma with the ``vtail`` chain, and
+       1.6 dB over corners with the string sink's ratio
+     - Tap current from ``vref`` by an amplifier of its own, with the
+       row ``tap_loop_pm``
+     - "Detector: tap current"
+   * - Thresholds 0.75 to 1.13 dB higher at 862 MHz than at 600 MHz
+     - MIM across the buffer degeneration, a zero on the load pole
+     - "Detector thresholds over the band"
+   * - A 1.15 ns hold gate on ``det_hi`` left the flags' path 5.3 ns long
+       against the delayed logic edge
+     - Minimum input delay of the flags from the latest logic edge
+     - "Hold padding on the detector flags"
    * - Centred detector loses its swing figure at ff_hot, the latch
        stalls the run on a nearly balanced input
      - Three recorded attempts, not adopted; nominal rows pending
      - "Detector thresholds centred over corners"
 
-6. Planted faults
+7. Planted faults
 =================
 
 Each planted fault is a patch that sign-off applies to a copy of the project.

@@ -26,3 +26,6 @@ The 862 MHz thresholds now sit 0.25 to 0.50 dB over the 600 MHz ones at every co
 ## Spread over corners
 
 The flat path shows the spread of the buffer's own gain and of the coupling ratio, which the roll-off had partly hidden at 600 MHz because it is deepest at ss_cold. The buffer gain from the pair gates is 1.48 to 1.59 over the four corners (1.58 at -40 C against 1.49 at 85 C at tt), because gm Rs is only about 2.5 and the tail current follows `vref` over a poly resistor rather than the constant-gm bias. The coupling ratio is 0.65 to 0.67, because the buffer's input capacitance does not follow the MIM corner. The gain from the pins to a squarer gate at 600 MHz is therefore 0.89 to 0.99 over the corners, against 0.85 to 0.89 before. Over the whole band and the four corners the nominal thresholds span the same range as before (2.75 dB high, 2.38 dB low), but at 600 MHz alone the spread grows from 1.63 to 2.25 dB (high) and from 1.25 to 1.88 dB (low). A buffer gain that depends less on gm, and a coupling ratio less loaded by the pair, are the parts to move for that spread.
+
+With the tap current taken from `vref` by a chain of its own (note "Detector: tap current"), the taps no longer follow the `vtail` current, whose move over the corners had offset part of this spread. The merged detector of the fourth attempt (project note "Detector paths that swap roles", section 8) spans 0.63 dB (high) and 0.88 dB (low) over the four corners at 600 MHz before its taps were centred.
+

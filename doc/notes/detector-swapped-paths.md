@@ -102,7 +102,7 @@ The table below gives the other benches of the third attempt (taps before the mo
 
 The macro draws 5.03 mA at tt (row at most 7 mA), against 3.61 mA with the present detector. The detector current was not measured on its own. At 862 MHz the thresholds sit about 1.4 dB over their 600 MHz values, against the 1.0 dB aimed at, because the buffer load against the squarer gates and role switches rolls the path off over the band.
 
-## 6. Result
+## 6. Result of the third attempt
 
 The swapped paths take out the gain difference between paths that set the floor of the present detector. With the third attempt's squarers the low-threshold sigma is 0.46 to 0.57 dB over the corners, against 0.86 to 1.23 dB for the present detector, and the window keeps more than 3.6 dB at mean - 3 sigma everywhere. With the moved taps th_low and window are met at the four corners and th_high at three, missing by 0.05 dB at ss_cold. The design still misses its budget in three places, so it is not adopted and the present detector stays, with the threshold rows out of reach.
 
@@ -112,10 +112,37 @@ The swapped paths take out the gain difference between paths that set the floor 
 
 The third attempt's netlist and benches stand in the history of the project at commit a45f6bf, and the commit after the note restores the present detector.
 
-## 7. Next step
+## 7. Next step after the third attempt
 
 The squarer output sets both the swing and the comparator's share of the sigma. Its signal at the low threshold is 41 mV at tt but 24 mV at ff_hot, because the short PMOS mirror's output resistance, which falls at the hot corners, sits in parallel with the 40 kohm load. A long PMOS current source in place of the mirror, with the reference drains on `vdd`, would keep the load resistance, at the cost of a quiescent output level that follows the ratio of the two bias rails.
 
 The tail reference term of about 0.35 dB sigma is common to both thresholds and to every part of the tap string. A tap current that does not pass through the tail reference, for example one set by a copy of the buffer's own load drop, would remove it. The roll-off to 862 MHz needs a lower buffer load or less capacitance at the squarer gates, and the squarer area is held by its offset, so the load is the part to move. The nominal move of about 1.5 dB between ss_cold and ff_hot was not apportioned between the squarer and the comparator.
 
 The swapped paths also need the gain logic clocked from the falling edge of `clk`, so that both halves of a decision see one code. A trial of that clock on the present detector, made from the zero-phase generator and brought out as a macro pin, needed about 4.5 ns of delay at tt (3.7 to 6.6 ns over the corners) rather than the 1.5 ns first planned. The flags settle within 0.4 ns, but their path to the registers of `agc_ctrl` takes about 3.1 ns at the slow library corner, and a 2.5 ns lead gave -0.443 ns of setup slack in the stock flow. With the longer delay the flow closed with 0.12 ns of setup slack, and `agc_step` kept 29 to 32 cycles at the four corners. That clock was not adopted with the present detector.
+
+## 8. Fourth attempt
+
+The fourth attempt made the four fixes of the third attempt's misses and was adopted. Each change has a note of its own.
+
+| Part | Third attempt | Fourth attempt | Note |
+|---|---|---|---|
+| Squarer output source | PMOS mirror 6/0.15 um | low-voltage cascode, mirror 36/0.15 um, cascode 24/0.5 um, cascode gate from a 4/1.5 um diode | "Detector: squarer output source" |
+| Averaging MIM | 5.5 x 5.5 um | 3.2 x 3.2 um | same |
+| High squarer load | 150 um of poly | 75 um of poly | "Detector: tap current" |
+| Tap current | 4/0.5 um copy of the `vtail` diode | `vref` / 4 forced across 17 kohm of poly by an amplifier of its own, one pass device, no mirror | same |
+| Buffer | 2 um of poly between the tails | the same with a 7 x 7 um MIM across it, a zero on the load pole | "Detector thresholds over the band" |
+| Logic clock | rising edge of `clk` | `clk_logic` from the zero-phase generator | "Logic clock from the zero phase" |
+
+With these parts the sampled swing at the low preamp gate rose to 68 mV or more at every corner, the tap-chain term fell to 0.10 dB sigma in the estimator, and the 862 MHz thresholds came within 0.5 dB of the 600 MHz ones. The nominal spread over the four corners fell to 0.63 dB (high) and 0.88 dB (low), and the note "Detector: nominal spread of the swapped paths" splits it between the path's gain, the squarer and the comparator. The tap amplifier is a feedback amplifier, so it has the row `tap_loop_pm` (bench `tap_loop`, opened at the pass-device gate), with 67.0 to 70.7 degrees of phase margin over the four corners.
+
+The table below gives 30 samples at each corner before the taps were centred, from `signoff sim signoff/rfvga.toml thresholds --corner tt,ss_cold,ff_hot,ss_hot --samples 30 -j 6` on 2026-12-23, as mean -+3 sigma, with the nominal figures of `--samples 0`.
+
+| Corner | high_err_db | low_err_db | window_db, mean - 3 sigma | Nominal high / low |
+|---|---|---|---|---|
+| tt | -0.68/+0.41 | -1.24/+0.61 | 4.02 | -0.06 / -0.31 |
+| ss_cold | -0.97/+0.32 | -1.67/+0.24 | 4.17 | -0.19 / -0.69 |
+| ff_hot | -0.35/+0.76 | -0.94/+1.02 | 3.96 | +0.31 / +0.06 |
+| ss_hot | -0.23/+0.94 | -0.86/+1.27 | 3.83 | +0.44 / +0.19 |
+
+The sigma is 0.18 to 0.22 dB (high) and 0.31 to 0.36 dB (low), against 0.42 to 0.66 and 0.46 to 0.58 dB in the third attempt. The taps were then set to the middle of the extremes of mean -+3 sigma over the four corners. For the high threshold that middle is -0.01 dB and the middle of the nominal spread +0.13 dB, and for the low threshold -0.21 and -0.25 dB, so the two middles nearly agree. The high tap was lowered by 0.06 dB and the low tap raised by 0.22 dB, with the string's centre and bottom kept in place. Without mismatch the thresholds then stood at -0.06 / -0.06, -0.31 / -0.44, +0.19 / +0.31 and +0.44 / +0.44 dB (high / low) at tt, ss_cold, ff_hot and ss_hot, within the -+0.5 dB of the nominal rows (same command, `--samples 0`).
+

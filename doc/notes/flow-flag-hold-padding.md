@@ -10,4 +10,4 @@ The constraints gave every input a minimum delay of 0 ns, so the flow's hold rep
 
 ## Fix
 
-`flow/constraint.sdc` sets the flags' minimum input delay to the period less the latest logic clock edge (6 ns, held by the row `logic_clock_edge`). In a `signoff sim signoff/rfvga.toml logic_flow` run on 2026-12-23 the routed block then has no delay gate on either flag, and their path takes 3.07 ns at the slow library and 1.08 ns at the fast one. The reset and the RSSI flags keep the minimum of 0 ns and their hold gates.
+`flow/constraint.sdc` sets the flags' minimum input delay to the period less the latest logic clock edge (6 ns, held by the row `logic_clock_late`). In a `signoff sim signoff/rfvga.toml logic_flow` run on 2026-12-23 the routed block then has no delay gate on either flag, and their path takes 3.07 ns at the slow library and 1.08 ns at the fast one. The reset and the RSSI flags keep the minimum of 0 ns and their hold gates.
