@@ -6,7 +6,7 @@ RF variable-gain amplifier with closed gain-control loop, 470 to 862 MHz, SKY130
 
 gist-rfvga is a differential variable-gain amplifier for the zero-IF receiver of a handheld broadcast-TV tuner, placed between the LNA and the quadrature mixer. A 5-bit code sets 32 gains in nominal 1.6 dB steps over 49.6 dB, and the macro's own detector and the AGC logic `agc_ctrl` hold the output inside a 4.8 dB window. A strong adjacent channel therefore cannot saturate the mixer while a weak wanted channel keeps its gain.
 
-A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array. Each of the seven main devices passes its share to the 360 ohm poly loads or, through its dump mirror, to the supply, and the always-on device Ma0 keeps the smallest share. The main and dump devices of each pair follow the ratio rule, so the load current moves in eight equal steps of 1.6 dB. A source-coupled squarer with RC averaging at the output and a matched replica squarer fed from `vref` form the power detector. Two clocked StrongARM comparators, auto-zeroed in every clock, compare it with the high and low thresholds. A constant-gm beta-multiplier bias with start-up feeds the detector and comparators, and a reference loop on `vref` sets the currents of the gain path.
+A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array. Each of the seven main devices passes its share to the 360 ohm poly loads or, through its dump mirror, to the supply, and the always-on device Ma0 keeps the smallest share. The main and dump devices of each pair follow the ratio rule, so the load current moves in eight equal steps of 1.6 dB. The power detector has two identical paths, A and B, each an AC coupling, a degenerated buffer and two source-coupled squarers with RC averaging, one for each threshold. In each half period the squarers of one path read the output while those of the other hold a tap of a poly string whose current is forced from `vref`, and the roles swap at every clock edge. Each of the two clocked StrongARM comparators, auto-zeroed in every clock, decides on the change of its A - B squarer difference between the two halves, so a gain difference between its squarers cancels and each threshold is a poly ratio times `vref` over the path's gain. The gain logic runs on `clk_logic`, which the macro makes from its zero-phase generator after the falling edge of `clk`, so the code changes at the start of the zero phase and both halves of a decision see one code. A constant-gm beta-multiplier bias with start-up feeds the detector and comparators, and a reference loop on `vref` sets the currents of the gain path.
 
 ```
             +--------+  g0..g3   +----------+  sp,sn   +-------------+  outp,outn
@@ -16,13 +16,15 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
                     csel[3:0] ------^              fsel[7:1] ---^                 v
                                                                            +-----------+
    vref (1.2 V, 1 kohm) ------------------------------------------------->| detector  |
+                                                                           | paths A,B |
                                                                            +-----------+
-                                                               vdet, vrefh, vrefl |
-                                                                                  v
-      +-------+  csel, fsel   +----------+  det_hi, det_lo   +-------------------------+
-      | kit   |<--------------| agc_ctrl |<------------------| comparators (clk)       |
-      | bufs  |               |  (SV)    |<-- rssi1, rssi2    +-------------------------+
-      +-------+               +----------+<-- clk, rst_n
+                                                      ahi, bhi, alo, blo |       | clk_logic
+                                                                         v       |
+      +-------+  csel, fsel   +----------+  det_hi, det_lo   +-----------------+ |
+      | kit   |<--------------| agc_ctrl |<------------------| comparators     | |
+      | bufs  |               |  (SV)    |<-- rssi1, rssi2    | (clk)           | |
+      +-------+               +----------+<-- rst_n          +-----------------+ |
+                                    ^--------------------------------------------+
 ```
 
 The Gm cells and the splitting array (`vga_core`) are drawn in Magic from the kit's device generators, with common-centroid main and dump devices, mirrored sides and dummies. The other analog blocks are schematics with estimated wire loads. `agc_ctrl` is synthesisable SystemVerilog and is implemented in sky130_fd_sc_hd.
@@ -39,15 +41,16 @@ The analog macro `rfvga` (`cells/rfvga.spice`) has the pins below. Levels in dBm
 | `csel0` to `csel3` | in | `vdig` | coarse select, one-hot, bit k enables the Gm cell at -12.8 x (3 - k) dB |
 | `fsel1` to `fsel7` | in | `vdig` | fine select, thermometer, bit k steers main device k to the load |
 | `clk` | in | `vdig` | 20 MHz comparator clock, decisions at the falling edge |
-| `vref` | in | analog | 1.2 V through 1 kohm, reference of the detector and of the gain path's currents |
+| `vref` | in | analog | 1.2 V through 1 kohm, reference of the detector's tap current and of the gain path's currents |
 | `det_hi` | out | analog | output above the high threshold (-4.0 dBm nominal) |
 | `det_lo` | out | analog | output below the low threshold (-8.8 dBm nominal) |
+| `clk_logic` | out | analog | loop clock of `agc_ctrl`, rises 2.3 to 5.0 ns after the falling edge of `clk` (3.4 ns at tt) |
 
 The logic `agc_ctrl` (`rtl/agc_ctrl.sv`) is a separate block on `vdig` with the pins below.
 
 | Pin | Direction | Width | Description |
 |---|---|---|---|
-| `clk` | in | 1 | 20 MHz loop clock, the same clock as the macro's `clk` |
+| `clk` | in | 1 | 20 MHz loop clock, the macro's `clk_logic` |
 | `rst_n` | in | 1 | asynchronous reset, active low, selects code 31 |
 | `det_hi`, `det_lo` | in | 1 | the macro's detector flags |
 | `rssi1`, `rssi2` | in | 1 | downstream RSSI flags, high for too much power |
@@ -70,7 +73,7 @@ Code c selects the Gm cell c >> 3 and sets c & 7 main devices of the splitting a
 
 ### 3.2 Loop operation
 
-The flags are sampled at every rising edge of `clk` and give one decision. Lowering has priority over raising.
+The flags are sampled at every rising edge of `clk_logic` and give one decision. Lowering has priority over raising.
 
 | `det_hi` | `rssi1` or `rssi2` | `det_lo` | Decision |
 |---|---|---|---|
@@ -91,8 +94,10 @@ The timing of the loop is given below.
 |---|---|
 | Clock | 20 MHz, 50 ns |
 | Comparator decision | falling edge of `clk`, held until the next falling edge |
-| Flag sampling by `agc_ctrl` | rising edge of `clk`, half a period after the decision |
-| Code, `csel`, `fsel` | registered, change after the rising edge |
+| Flag sampling by `agc_ctrl` | rising edge of `clk_logic`, 2.3 to 5.0 ns after the decision (3.4 ns at tt) |
+| Flags settled after the falling edge of `clk` | at most 0.36 ns at the four corners, 0.6 ns timed at the slow library |
+| Code, `csel`, `fsel` | registered, change after the rising edge of `clk_logic`, early in the zero phase |
+| Detector zero phase | from 0.6 to 1.2 ns after the falling edge of `clk` to the rising edge |
 | Equal decisions before the first step | 12 |
 | Ignored decisions after a coarse change | 1 |
 | Ceiling release after the last RSSI lowering | 4096 clocks |

@@ -4,7 +4,7 @@
 
 `agc_ctrl` closes the gain-control loop of the VGA. It holds the 5-bit gain code, reads the two detector comparators and the two downstream RSSI flags once per 20 MHz clock, and moves the code by at most one step per clock. Code 31 is the maximum gain. The coarse part (`code >> 3`) selects one of the four Gm cells and the fine part (`code & 7`) sets the splitting array.
 
-The flags are sampled at the rising edge of `clk`. The comparators decide at the falling edge and hold, so every flag is stable half a period before it is sampled. The code, `csel` and `fsel` change just after the rising edge. `csel` and `fsel` are decoded from the next code and registered, so the switch drivers never see a decode glitch when several code bits change together.
+The logic runs on the macro's `clk_logic`, which rises 2.3 to 5.0 ns after the falling edge of the comparator clock (3.4 ns at tt). The comparators decide at that falling edge and their flags settle within 0.4 ns, so the flags are sampled at the next rising edge of `clk_logic`, and the code, `csel` and `fsel` change early in the detector's zero phase. Both halves of the next decision then see one code. The flow times each library against the edge at its own process, with the figures of the note "Logic clock from the zero phase". `csel` and `fsel` are decoded from the next code and registered, so the switch drivers never see a decode glitch when several code bits change together.
 
 The logic is synthesisable SystemVerilog with an active-low asynchronous reset. It contains 40 flip-flops and no latches.
 
@@ -14,7 +14,7 @@ The ports of `agc_ctrl` are listed below.
 
 | Port | Dir | Width | Description |
 |---|---|---|---|
-| `clk` | in | 1 | 20 MHz loop clock |
+| `clk` | in | 1 | 20 MHz loop clock, the macro's `clk_logic` |
 | `rst_n` | in | 1 | asynchronous reset, active low, selects code 31 |
 | `det_hi` | in | 1 | output above the high threshold |
 | `det_lo` | in | 1 | output below the low threshold |
