@@ -111,9 +111,9 @@ signoff: cosim layout
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
-CROSS_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_lv,ff_hot_lv_rc_high
+CROSS_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_lv,ff_hot_lv_rc_high,ff_cold
 CROSS_BENCHES := gain_sweep gain_band noise thresholds detector_swing \
-                 bias_startup bias_loop tail_loop
+                 logic_clock bias_startup bias_loop tail_loop tap_loop
 
 # Device probes need the schematic, so headroom runs apart.
 crossings: cosim layout

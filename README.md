@@ -2,7 +2,7 @@
 
 gist-rfvga is a differential RF variable-gain amplifier for SKY130 with its own gain-control loop. It is placed between the LNA and the quadrature mixer of a zero-IF handheld broadcast-TV tuner and covers 470 to 862 MHz. A 5-bit code gives 32 gains in nominal 1.6 dB steps over 49.6 dB, so a strong adjacent channel cannot saturate the chain while a weak wanted channel keeps its gain.
 
-A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array, which passes a share of it to the 360 ohm poly loads and dumps the rest into the supply. The main and dump devices follow the ratio rule, so the share moves in eight steps of 1.6 dB. A squarer detector at the output and two clocked comparators, auto-zeroed in every clock, tell the AGC logic whether the output lies above or below a window 4.8 dB wide, and the logic moves the code by one step per 20 MHz clock. A constant-gm beta-multiplier bias with start-up feeds the detector and comparators, and a reference loop on `vref` sets the gain path's currents, so the load drop is a ratio of poly resistors times `vref`. The core (four Gm cells and the splitting array) is drawn in Magic.
+A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -25.6 and -38.4 dB, and exactly one cell is on. Its current enters a current-splitting cascode array, which passes a share of it to the 360 ohm poly loads and dumps the rest into the supply. The main and dump devices follow the ratio rule, so the share moves in eight steps of 1.6 dB. A detector of two paths that swap roles every half clock and two clocked comparators, auto-zeroed in every clock, tell the AGC logic whether the output lies above or below a window 4.8 dB wide, and the logic moves the code by one step per 20 MHz clock. In each half period the squarers of one path read the output while those of the other hold a tap of a poly string whose current is forced from `vref`, so each comparator sees the change of an A - B difference in which the gain mismatch of its squarers cancels. The logic runs on `clk_logic`, which the macro makes from its zero-phase generator after the falling edge of the comparator clock, so the code changes at the start of the zero phase and both halves of a decision see one code. A constant-gm beta-multiplier bias with start-up feeds the detector and comparators, and a reference loop on `vref` sets the gain path's currents, so the load drop is a ratio of poly resistors times `vref`. The core (four Gm cells and the splitting array) is drawn in Magic.
 
 ```
             +--------+  g0..g3   +----------+  sp,sn   +-------------+  outp,outn
@@ -12,15 +12,18 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
                     csel[3:0] ------^              fsel[7:1] ---^                 v
                                                                            +-----------+
    vref (1.2 V, 1 kohm) ------------------------------------------------->| detector  |
+                                                                           | paths A,B |
                                                                            +-----------+
-                                                               vdet, vrefh, vrefl |
-                                                                                  v
-      +-------+  csel, fsel   +----------+  det_hi, det_lo   +-------------------------+
-      | kit   |<--------------| agc_ctrl |<------------------| comparators (clk)       |
-      | bufs  |               |  (SV)    |<-- rssi1, rssi2    +-------------------------+
-      +-------+               +----------+<-- clk, rst_n
+                                                      ahi, bhi, alo, blo |       | clk_logic
+                                                                         v       |
+      +-------+  csel, fsel   +----------+  det_hi, det_lo   +-----------------+ |
+      | kit   |<--------------| agc_ctrl |<------------------| comparators     | |
+      | bufs  |               |  (SV)    |<-- rssi1, rssi2    | (clk)           | |
+      +-------+               +----------+<-- rst_n          +-----------------+ |
+                                    ^--------------------------------------------+
           bias: beta multiplier with start-up -> detector, comparators
-                vref tail reference            -> Gm tails (vtail), vbg, vcas
+                vref tail reference            -> Gm tails (vtail), vbg, vcas,
+                                                  detector buffers
 ```
 
 ## 1. Results
@@ -81,8 +84,9 @@ The analog macro `rfvga` (`cells/rfvga.spice`) has the ports below. Levels in dB
 | `csel0` to `csel3` | in | `vdig` | coarse select, one-hot, bit k enables the Gm cell at -12.8 x (3 - k) dB |
 | `fsel1` to `fsel7` | in | `vdig` | fine select, thermometer, bit k steers main device k to the load |
 | `clk` | in | `vdig` | 20 MHz comparator clock, decisions on the falling edge |
-| `vref` | in | analog | 1.2 V through 1 kohm; the detector's reference, and the reference of the gain path's currents (at code 31 the load drop is 0.41 `vref`) |
+| `vref` | in | analog | 1.2 V through 1 kohm; the reference of the detector's tap current and of the gain path's currents (at code 31 the load drop is 0.41 `vref`) |
 | `det_hi`, `det_lo` | out | analog | output above the high threshold (-4.0 dBm), output below the low threshold (-8.8 dBm) |
+| `clk_logic` | out | analog | loop clock of `agc_ctrl`, rising 2.3 to 5.0 ns after the falling edge of `clk` (3.4 ns at tt) |
 
 The logic `agc_ctrl` (`rtl/agc_ctrl.sv`) is a separate block on `vdig`, described in the document "AGC logic". Gain code c is coarse c >> 3 and fine c & 7, and reset selects code 31, the maximum gain.
 
@@ -123,7 +127,7 @@ The other targets are these:
 | `make layout_png` | writes the committed picture `doc/layout_vga_core.png` from that GDS |
 | `make signoff` | the whole sign-off of `signoff/vga_core.toml` and then `signoff/rfvga.toml`, which is what CI runs (`.ci/run`); it leaves `build/signoff/NAME/report.json` |
 | `make crossings` | the crossing runs outside CI, recorded in the document "gist-rfvga crossing runs" |
-| `make thresholds_band` | the nominal thresholds at 470 and 862 MHz at tt and ss_hot, outside CI, recorded in the same document |
+| `make thresholds_band` | the nominal thresholds at 470, 600 and 862 MHz at tt and ss_hot, outside CI, recorded in the same document |
 | `make plots` | the datasheet plots from the run folders of the last `make signoff` |
 | `make flow` | `agc_ctrl` through the stock OpenROAD flow in `build/flow`, about 90 s |
 | `make logic_bench`, `make logic_reset` | the logic benches in Icarus, in `build/` |
