@@ -10,30 +10,31 @@ The reference current reached the output through a plain PMOS mirror of 6/0.15 u
 
 ## 3. Fix
 
-The mirror is now a low-voltage cascode. The mirror devices are 36/0.15 um, so the diode stays short and its overdrive small, and the cascodes are 24/0.5 um with their wells on their sources. Their gate comes from a 4/1.5 um diode at about three times the cascode density, fed by a 2/0.5 um sink from `vbn`, so the mirror devices keep about one cascode overdrive across them. The averaging MIM went from 5.5 x 5.5 um to 3.2 x 3.2 um, so the zero phase settles about as fast as before the larger output resistance.
+The mirror is now a low-voltage cascode. The mirror devices are 36/0.15 um, so the diode stays short and its overdrive small, and the cascodes are 24/0.5 um with their wells on their sources. Their gate comes from a 4/1.5 um diode at about three times the cascode density, fed by a 2/0.5 um sink from `vbn`, so the mirror devices keep about one cascode overdrive across them. The averaging MIM went from 5.5 x 5.5 um to 3.2 x 3.2 um, so the zero-phase time constant stays at or under 6.4 ns (ss_cold) with the larger output resistance. The third attempt gave 5.8 ns for its nominal 40 kohm, but its true output resistance was lower, and it settled in 1.3 to 3.6 ns over the corners.
 
-The table below gives the operating point of the low squarer of path A, which holds its tap, read with `--schematic` probes after the operating point of `detector_swing` (2026-12-23). The mirror's output resistance is ro2 + ro4 + gm4 ro2 ro4 of the output mirror device and its cascode. The source resistance counts every device on the output (mirror, pair and the pair's reflection through the reference devices), taken from an AC current into the output at 1 kHz with the load read separately.
+The high squarers later took half the load (note "Detector: tap current"). The table below gives the operating point of the present design, with the squarers of path A holding their taps, read with `--schematic` probes after the operating point of `detector_swing` (2026-12-23). The mirror's output resistance is ro2 + ro4 + gm4 ro2 ro4 of the output mirror device and its cascode in the low squarer. The source resistance counts every device on the low squarer's output (mirror, pair and the pair's reflection through the reference devices), from an AC current into the output at 1 kHz with the load read separately, before the high load was halved.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| Mirror device Vds / Vdsat (V) | | 0.108 / 0.074 | 0.241 / 0.129 | |
-| Output cascode Vds / Vdsat (V) | | 0.697 / 0.121 | 0.438 / 0.214 | |
-| Reference device Vds / Vdsat (V) | | 0.244 / 0.081 | 0.699 / 0.161 | |
-| Pair Vds / Vdsat, low squarer (V) | | 0.435 / 0.100 | 0.649 / 0.190 | |
-| Pair Vds / Vdsat, high squarer at its tap (V) | | 0.176 / 0.112 | 0.413 / 0.209 | |
-| Mirror output resistance (kohm) | 1039 | 1823 | 423 | 730 |
-| Pair drain resistance (kohm) | 125 | 150 | 104 | 118 |
+| Mirror device Vds / Vdsat, low squarer (V) | 0.171 / 0.099 | 0.109 / 0.074 | 0.240 / 0.130 | 0.210 / 0.128 |
+| Output cascode Vds / Vdsat, low squarer (V) | 0.587 / 0.166 | 0.743 / 0.120 | 0.422 / 0.214 | 0.437 / 0.212 |
+| Reference device Vds / Vdsat, low squarer (V) | 0.466 / 0.119 | 0.281 / 0.080 | 0.665 / 0.162 | 0.509 / 0.161 |
+| Pair Vds / Vdsat, low squarer (V) | 0.522 / 0.143 | 0.423 / 0.101 | 0.634 / 0.188 | 0.622 / 0.187 |
+| Mirror device Vds / Vdsat, high squarer (V) | 0.179 / 0.096 | 0.120 / 0.070 | 0.247 / 0.128 | 0.217 / 0.126 |
+| Pair Vds / Vdsat, high squarer (V) | 0.439 / 0.158 | 0.342 / 0.112 | 0.556 / 0.205 | 0.576 / 0.203 |
+| Mirror output resistance (kohm) | 1051 | 1950 | 401 | 748 |
+| Pair drain resistance (kohm) | 123 | 147 | 102 | 117 |
 | Source, every device on the output (kohm) | 146 | 197 | 103 | 134 |
 | Load (kohm) | 49.1 | 53.7 | 43.7 | 42.8 |
-| Output, zero phase (kohm) | 36.7 | 42.2 | 30.7 | 32.5 |
-| Zero-phase time constant (ns) | 4.6 | 6.4 | 3.3 | 3.6 |
+| Output, zero phase (kohm) | 36.6 | 42.1 | 30.4 | 32.4 |
+| Zero-phase time constant (ns) | 4.6 | 6.4 | 3.2 | 3.6 |
 
-The mirror now stays above nine times the load at every corner. The pair's own drain resistance is the larger remaining term, and the whole source stands at 2.4 times the load at ff_hot. A cascode on the pair does not fit, because the high squarer's pair keeps only 64 mV above Vdsat at its tap at ss_cold.
+The mirror stays above nine times the load at every corner. The pair's own drain resistance is the larger remaining term, and the whole source stands at 2.4 times the load at ff_hot. A cascode on the pair would take the room that the high squarer's pair needs at ss_cold.
 
-The table below gives `detector_swing` after the change, each from `signoff sim signoff/rfvga.toml detector_swing --corner C --schematic` on 2026-12-23.
+The table below gives `detector_swing` of the present design, from `signoff sim signoff/rfvga.toml detector_swing --corner C` on 2026-12-23.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| swing_gate_mv | 112.6 | 162.5 | 67.1 | 62.4 |
-| cm_step_err75_db | +0.002 | +0.004 | +0.002 | -0.001 |
-| cm_step_err_db | +0.008 | +0.017 | +0.016 | -0.006 |
+| swing_gate_mv | 112.1 | 165.7 | 65.3 | 62.4 |
+| cm_step_err75_db | +0.001 | +0.004 | +0.001 | +0.001 |
+| cm_step_err_db | +0.018 | +0.023 | +0.011 | +0.009 |

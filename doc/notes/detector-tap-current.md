@@ -10,7 +10,7 @@ The string sink was a 4/0.5 um copy of the 10/0.5 um `vtail` diode, which is its
 
 ## 3. Fix
 
-The taps take a chain of their own from `vref`. Four equal poly units divide `vref` by four, and a PMOS-input amplifier (16/2 um pair, 4/2 um loads, 10 uA tail from a low-density copy of `vtail`) forces that 0.3 V across a 17 kohm poly resistor through one 4/0.5 um pass device at the bottom of the string. No mirror lies between `vref` and the taps. The loop gain is 38 dB at tt with 69 degrees of phase margin at 5.9 MHz. The resistor was set for the tt string current of the previous sink (17.6 uA), so the taps at tt stay where they were. Without mismatch the taps now stay within 0.5 % over the four corners.
+The taps take a chain of their own from `vref`. Four equal poly units divide `vref` by four, and a PMOS-input amplifier (16/2 um pair, 4/2 um loads, 10 uA tail from a low-density copy of `vtail`) forces that 0.3 V across a 17 kohm poly resistor through one 4/0.5 um pass device at the bottom of the string. No mirror lies between `vref` and the taps. The loop gain is 38 dB at tt with 69 degrees of phase margin at 5.9 MHz. The resistor was set for the tt string current of the previous sink (17.6 uA), so the taps at tt stay where they were. Without mismatch the high tap is now 135.0 to 136.0 mV and the low tap 76.0 to 76.5 mV over the four corners (`--schematic` probes in `detector_swing`, 2026-12-23).
 
 With the new chain the `vtail` chain alone still moved the high threshold by 0.10 dB sigma at tt, because it sets the buffer's output level and the taps no longer follow it. The high squarer read the common-mode difference between its two roles at 5 mdB/mV, against 1 mdB/mV for the low one, because its pair came within about 0.14 V of Vdsat at its tap with the larger output resistance. The high squarers now take half the load (75 um of poly), which cut their reading to 0.7 mdB/mV (estimator at tt with the string moved by -+10 mV, 2026-12-23).
 
