@@ -28,3 +28,13 @@ The table below gives the estimator's sigma over 12 samples (seeds 1 to 12) as h
 | Own chain, both chains quiet | 0.17 / 0.38 | 0.16 / 0.38 |
 
 The chain term is within the 0.15 dB of the budget at both corners. The estimator leaves the comparator out, so these figures fall short of the bench's.
+
+## 5. Thresholds bench
+
+The table below gives the thresholds of the present design with the taps of the third attempt unchanged, from `signoff sim signoff/rfvga.toml thresholds --corner C --samples 30 -j 2` on 2026-12-23, as mean -+3 sigma in dB. The third attempt's sigma with the moved taps (project note "Detector paths that swap roles", section 5) is given for comparison.
+
+| Corner | high_err_db | low_err_db | window_db, mean - 3 sigma | Sigma high / low | Third attempt, sigma high / low |
+|---|---|---|---|---|---|
+| tt | -0.23/+1.16 | -0.80/+1.00 | 4.28 | 0.23 / 0.30 | 0.49 / 0.55 |
+| ss_cold | -0.15/+1.37 | -1.06/+1.13 | 4.35 | 0.25 / 0.36 | 0.66 / 0.57 |
+| ff_hot | -0.15/+1.28 | -0.77/+1.22 | 4.20 | 0.24 / 0.33 | 0.43 / 0.55 |
