@@ -38,3 +38,6 @@ The table below gives the thresholds of the present design with the taps of the 
 | tt | -0.23/+1.16 | -0.80/+1.00 | 4.28 | 0.23 / 0.30 | 0.49 / 0.55 |
 | ss_cold | -0.15/+1.37 | -1.06/+1.13 | 4.35 | 0.25 / 0.36 | 0.66 / 0.57 |
 | ff_hot | -0.15/+1.28 | -0.77/+1.22 | 4.20 | 0.24 / 0.33 | 0.43 / 0.55 |
+| ss_hot | +0.07/+1.43 | -0.56/+1.40 | 4.19 | 0.23 / 0.33 | 0.42 / 0.46 |
+
+Every row is met at the four corners with about 1 dB of margin, and the mean sits +0.47 to +0.75 dB (high) and +0.04 to +0.42 dB (low) over nominal, which the taps are left to remove.
