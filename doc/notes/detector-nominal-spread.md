@@ -21,6 +21,8 @@ The tap voltage is the largest share. It came from the string sink's ratio to th
 
 ## 3. Present design
 
+These runs were made before the MIM across the buffer degeneration (project note "Detector thresholds over the band") joined the detector, so they describe the squarer and tap changes alone. The adopted detector's figures are in section 8 of the project note "Detector paths that swap roles".
+
 With the cascoded squarer source, the tap current from `vref` and half the load on the high squarers, the taps no longer move and the comparator's share shrank with the larger swing. The table below gives the split, as before, from runs on 2026-12-23.
 
 | Share | tt | ss_cold | ff_hot | ss_hot |

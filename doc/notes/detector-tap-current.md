@@ -31,6 +31,8 @@ The chain term is within the 0.15 dB of the budget at both corners. The estimato
 
 ## 5. Thresholds bench
 
+These runs were made before the MIM across the buffer degeneration (project note "Detector thresholds over the band") joined the detector, so they describe the squarer and tap changes alone. The adopted detector's figures are in section 8 of the project note "Detector paths that swap roles".
+
 The table below gives the thresholds of the present design with the taps of the third attempt unchanged, from `signoff sim signoff/rfvga.toml thresholds --corner C --samples 30 -j 2` on 2026-12-23, as mean -+3 sigma in dB. The third attempt's sigma with the moved taps (project note "Detector paths that swap roles", section 5) is given for comparison.
 
 | Corner | high_err_db | low_err_db | window_db, mean - 3 sigma | Sigma high / low | Third attempt, sigma high / low |
