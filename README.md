@@ -28,37 +28,40 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 86effc3 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23), which ended `SIGNOFF OPEN` for the macro, with only the rows of `signoff/pending` failing, and `SIGNOFF PASS` for the core, after 1413 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn. A missed row stands on the pending list with its reason.
+The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 319ca79 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23), which ended `SIGNOFF PASS` for the macro and for the core after 1463 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | State |
 |---|---|---|---|---|---|---|
-| Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.31 | 1.28 | 1.37 | 1.42 | met |
-| Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.86 | 1.87 | 1.86 | 1.83 | met |
-| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.24 to 1.91 | | | | met |
-| Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 9.20 | 9.62 | 8.06 | 8.13 | met |
-| Highest noise figure at maximum code (dB) | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | met |
-| IIP3 at code 15 (dBm) | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | met |
-| IIP3 at code 31 (dBm), stretch | at least -8 | +5.9 | +5.0 | +6.9 | +4.7 | met |
-| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.61/+1.95 | -1.90/+3.14 | -2.01/+2.23 | -0.94/+2.81 | missed at ss_cold and ss_hot, pending |
-| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -2.34/+2.83 | -2.24/+3.54 | -3.40/+4.07 | -1.78/+3.81 | missed, pending |
-| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 2.25 | 1.92 | 0.98 | 2.30 | missed, pending |
-| Nominal high and low threshold errors (dB), project rows | +-0.5 | +0.03, -0.03 | +0.59, +0.66 | +0.34, -0.03 | +1.03, +1.22 | missed at ss_cold and ss_hot, pending |
-| Settling after a 30 dB step (cycles) | at most 40 | 32 | 29 | 32 | 29 | met |
+| Smallest adjacent step at 600 MHz (dB) | at least 0.8 | 1.32 | 1.29 | 1.37 | 1.43 | met |
+| Largest adjacent step at 600 MHz (dB) | at most 2.4 | 1.86 | 1.86 | 1.85 | 1.82 | met |
+| Steps over 20 mismatch samples at tt (dB) | 0.8 to 2.4 | 1.25 to 1.90 | | | | met |
+| Lowest maximum-code gain, 470 to 862 MHz (dB) | at least 6 | 8.66 | 8.96 | 7.61 | 7.66 | met |
+| Highest noise figure at maximum code (dB) | at most 10 | 6.69 | 6.64 | 6.90 | 7.16 | met |
+| IIP3 at code 15 (dBm) | at least +5 | +32.2 | +30.9 | +34.2 | +31.2 | met |
+| IIP3 at code 31 (dBm), stretch | at least -8 | +5.9 | +5.1 | +6.9 | +4.7 | met |
+| High threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -0.81/+0.41 | -1.07/+0.29 | -0.44/+0.73 | -0.27/+0.84 | met |
+| Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.01/+0.81 | -1.46/+0.45 | -0.72/+1.26 | -0.63/+1.40 | met |
+| Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 3.71 | 3.90 | 3.65 | 3.60 | met |
+| Nominal high and low threshold errors (dB), project rows | +-0.5 | -0.06, -0.06 | -0.31, -0.44 | +0.19, +0.31 | +0.44, +0.44 | met |
+| Settling after a 30 dB step (cycles) | at most 40 | 32 | 32 | 32 | 29 | met |
 | Code changes after settling | 0 | 0 | 0 | 0 | 0 | met |
-| Supply current at 1.8 V (mA) | at most 7 | 3.61 | | | | met |
+| Supply current at 1.8 V (mA) | at most 7 | 5.08 | | | | met |
 | Bias settling after a 1 us and a 100 us ramp (us) | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | met |
 | Beta-multiplier loop gain peak (dB) | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | met |
 | Tail reference loop phase margin (deg), project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | met |
+| Tap current loop phase margin (deg), project row | at least 60 | 68.5 | 70.4 | 67.0 | 70.7 | met |
 | Code changes with an RSSI trip inside the window | 0 | 0 | | | | met |
 | Code changes with two carriers 5 MHz apart | 0 | 0 | | | | met |
-| Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 64.2 | 62.6 | 35.9 | 37.7 | met |
-| Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | -0.002 | -0.002 | -0.005 | -0.003 | met |
+| Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 127.0 | 196.7 | 70.8 | 68.1 | met |
+| Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | +0.002 | +0.005 | +0.001 | -0.001 | met |
+| Logic clock lead over the flow's timed lead (ns), project row | at least 0 | 1.47 | 0.95 | 0.92 | 1.28 | met |
+| Flow's latest logic clock edge less the edge (ns), project row | at least 0 | 2.59 | 1.29 | 3.19 | 0.96 | met |
 | Largest fine-step deviation from 1.6 dB, drawn core alone, codes 24 to 31 (dB) | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | met |
-| Model against transistors over 32 codes at 470, 600 and 862 MHz (dB) | at most 0.5 | 0.029 | 0.030 | 0.024 | 0.033 | met |
-| Steps of the model at 600 MHz (dB), project rows | 0.8 to 2.4 | 1.31 to 1.87 | 1.28 to 1.87 | 1.36 to 1.86 | 1.42 to 1.83 | met |
+| Model against transistors over 32 codes at 470, 600 and 862 MHz (dB) | at most 0.5 | 0.030 | 0.032 | 0.026 | 0.034 | met |
+| Steps of the model at 600 MHz (dB), project rows | 0.8 to 2.4 | 1.32 to 1.86 | 1.29 to 1.86 | 1.37 to 1.85 | 1.43 to 1.82 | met |
 | Failed checks of the logic bench | 0 | 0 | | | | met |
 | Unknown outputs after reset | 0 | 0 | | | | met |
-| Flow violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 14.98, 0.214 | | | | met |
+| Flow violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 0.564, 0.233 | | | | met |
 
 The core's own sign-off (`signoff/vga_core.toml`) in the same run passed DRC in KLayout and Magic, LVS in netgen and the capacitance extraction, and caught the planted layout fault on LVS. The drawn core is 25,742 um2 with 2.5 pF of extracted wiring capacitance.
 
