@@ -249,19 +249,20 @@ over corners"). The table lists each finding and where it stands.
        coupling to 3.9 ns.
      - high
      - Coupling as a ratio of MIM units near 0.8 with a cut bias
-       resistor and a wider zero switch. Built in both detectors tried
-       (nine units over two, 16 kohm, 2.7 ns at ss_cold), neither adopted.
-     - ``detector_swing`` and ``gain_band`` in the centring attempts
-       (swing run stops at ff_hot, 28.6 mV at ``ff_hot_lv``)
+       resistor. Adopted with the swapped paths (about 100 fF over 20 fF,
+       54 um of poly to the common-mode node).
+     - ``detector_swing`` and ``gain_band`` at four corners, CI run at
+       319ca79, and ``make crossings``
    * - R20
      - The centring aimed at the coupling ratio, the smaller part of the
        move at ``ss_cold_rc_low``.
      - medium
-     - Apportioned by two runs at ss, 1.62 V, -40 C with the passives
-       split: MIM +0.63 dB, poly +0.56 and +0.62 dB. Corrected in the
-       attempts, not adopted, nominal rows pending.
-     - ``make crossings``, rows ``th_high_nominal`` and
-       ``th_low_nominal`` (pending), the crossing runs' section 4
+     - Apportioned for the auto-zeroed detector by two runs with the
+       passives split, and for the swapped paths with the estimator
+       (note "Detector: nominal spread of the swapped paths"). The tap
+       current from ``vref`` removed the largest term.
+     - Rows ``th_high_nominal`` and ``th_low_nominal`` in the CI run at
+       319ca79, ``make crossings``
    * - R24
      - A plain squarer reads the common-mode difference between its two
        roles at about 0.3 dB per mV.

@@ -137,4 +137,6 @@ The other targets are these:
 
 ## 5. Open items
 
-Every row not met stands in `signoff/pending`, with its best figure and reason, and CI prints the list. The three detector threshold rows miss under mismatch after three recorded attempts of the auto-zeroed detector and are out of reach (see the note "Auto-zeroed detector thresholds under mismatch"). Release 0.4 tried a detector whose two paths swap roles every half period. In three recorded attempts it met the low threshold and the window at the four corners and missed the high threshold at ss_cold by 0.05 dB, but it left 18 and 25 mV of sampled swing at ff_hot and ss_hot against the 30 mV row, so it was not adopted (note "Detector paths that swap roles"). The nominal thresholds, now project rows at +-0.5 dB, move by up to 1.2 dB over the corners and 2.0 dB at the crossings, and three recorded attempts at centring them cost the swing row its figure at ff_hot, so they stand on the pending list too (note "Detector thresholds centred over corners").
+Every row not met and every part not built stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Every row of the specification and of the project is met in the CI run of commit 319ca79. The list holds the three analog cells that are still schematics (`atten`, `bias`, and the detector with its comparators as `detector_bank`), whose locked rows on the drawn cell no configuration uses yet.
+
+The detector thresholds were out of reach with the auto-zeroed detector of the earlier releases, whose threshold sigma of 0.86 to 1.23 dB came from the difference between its main and replica paths (notes "Detector thresholds under mismatch" and "Auto-zeroed detector thresholds under mismatch"). The detector whose paths swap roles removes that difference and, in its fourth recorded attempt, meets the three threshold rows at the four corners with 30 samples and the nominal rows within -+0.44 dB (note "Detector paths that swap roles").

@@ -114,43 +114,46 @@ The table gives every row of the specification and the project's own rows at the
 | ff_hot | ff | 1.98 | 85 | low |
 | ss_hot | ss | 1.62 | 85 | low |
 
-The figures in the table are from the CI run of commit 86effc3 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 1413 s on 8 cores).
+The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 1463 s on 8 cores).
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Smallest adjacent step (dB) | 600 MHz, 100 ohm source, 300 fF a side | at least 0.8 | 1.31 | 1.28 | 1.37 | 1.42 | extracted core |
-| Largest adjacent step (dB) | same | at most 2.4 | 1.87 | 1.87 | 1.86 | 1.83 | extracted core |
-| Steps in 20 mismatch samples (dB) | same, tt | 0.8 to 2.4 | 1.24 to 1.91 | | | | extracted core |
-| Maximum-code gain (dB) | lowest over 470 to 862 MHz | at least 6 | 9.20 | 9.62 | 8.06 | 8.13 | extracted core |
-| Noise figure (dB) | code 31, highest over 470 to 862 MHz, .noise | at most 10 | 6.70 | 6.65 | 6.91 | 7.17 | extracted core |
-| IIP3 (dBm) | code 15, tones at 600 and 625 MHz, 50 ohm reference | at least +5 | +32.2 | +30.9 | +34.1 | +31.3 | extracted core |
-| IIP3 at code 31 (dBm), stretch | same | at least -8 | +5.9 | +5.0 | +6.9 | +4.7 | extracted core |
-| High threshold error (dB) | mean -+3 sigma of 30 samples | +-2.5 | -1.61/+1.95 | -1.90/+3.14 | -2.01/+2.23 | -0.94/+2.81 | extracted core, missed at ss_cold and ss_hot |
-| Low threshold error (dB) | same | +-2.5 | -2.34/+2.83 | -2.24/+3.54 | -3.40/+4.07 | -1.78/+3.81 | extracted core, missed |
-| Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 2.25 | 1.92 | 0.98 | 2.30 | extracted core, missed |
-| High threshold error, nominal (dB) | project row, no mismatch | +-0.5 | +0.03 | +0.59 | +0.34 | +1.03 | schematic detector, missed at ss_cold and ss_hot |
-| Low threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.03 | +0.66 | -0.03 | +1.22 | schematic detector, missed at ss_cold and ss_hot |
-| Settling after a 30 dB step (clocks) | -32 to -2 dBm at 600 MHz and back | at most 40 | 32 | 29 | 32 | 29 | extracted core and logic |
+| Smallest adjacent step (dB) | 600 MHz, 100 ohm source, 300 fF a side | at least 0.8 | 1.32 | 1.29 | 1.37 | 1.43 | extracted core |
+| Largest adjacent step (dB) | same | at most 2.4 | 1.86 | 1.86 | 1.85 | 1.82 | extracted core |
+| Steps in 20 mismatch samples (dB) | same, tt | 0.8 to 2.4 | 1.25 to 1.90 | | | | extracted core |
+| Maximum-code gain (dB) | lowest over 470 to 862 MHz | at least 6 | 8.66 | 8.96 | 7.61 | 7.66 | extracted core |
+| Noise figure (dB) | code 31, highest over 470 to 862 MHz, .noise | at most 10 | 6.69 | 6.64 | 6.90 | 7.16 | extracted core |
+| IIP3 (dBm) | code 15, tones at 600 and 625 MHz, 50 ohm reference | at least +5 | +32.2 | +30.9 | +34.2 | +31.2 | extracted core |
+| IIP3 at code 31 (dBm), stretch | same | at least -8 | +5.9 | +5.1 | +6.9 | +4.7 | extracted core |
+| High threshold error (dB) | mean -+3 sigma of 30 samples | +-2.5 | -0.81/+0.41 | -1.07/+0.29 | -0.44/+0.73 | -0.27/+0.84 | extracted core |
+| Low threshold error (dB) | same | +-2.5 | -1.01/+0.81 | -1.46/+0.45 | -0.72/+1.26 | -0.63/+1.40 | extracted core |
+| Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 3.71 | 3.90 | 3.65 | 3.60 | extracted core |
+| High threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.06 | -0.31 | +0.19 | +0.44 | schematic detector |
+| Low threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.06 | -0.44 | +0.31 | +0.44 | schematic detector |
+| Settling after a 30 dB step (clocks) | -32 to -2 dBm at 600 MHz and back | at most 40 | 32 | 32 | 32 | 29 | extracted core and logic |
 | Code changes after settling | 16 clocks after each step | 0 | 0 | 0 | 0 | 0 | extracted core and logic |
 | Code changes with an RSSI trip inside the window | last 40 clocks | 0 | 0 | | | | extracted core and logic |
 | Code changes with two carriers 5 MHz apart | after reset | 0 | 0 | | | | extracted core and logic |
-| Supply current (mA) | code 31, clock running | at most 7 | 3.61 | | | | extracted core |
+| Supply current (mA) | code 31, clock running | at most 7 | 5.08 | | | | extracted core |
 | Bias settling (us) | after a 1 us and a 100 us supply ramp | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | schematic |
 | Beta-multiplier loop gain peak (dB) | 1 kHz to 10 GHz | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | schematic |
 | Tail reference loop phase margin (deg) | project row | at least 60 | 83.1 | 83.8 | 82.8 | 83.9 | schematic |
-| Sampled swing at the low comparator's preamp gate (mV) | project row, low threshold | at least 30 | 64.2 | 62.6 | 35.9 | 37.7 | extracted core |
-| Detector error after a common-mode step (dB) | project row, 75 ns after the step | +-0.3 | -0.002 | -0.002 | -0.005 | -0.003 | extracted core |
+| Tap current loop phase margin (deg) | project row | at least 60 | 68.5 | 70.4 | 67.0 | 70.7 | schematic |
+| Sampled swing at the low comparator's preamp gate (mV) | project row, low threshold | at least 30 | 127.0 | 196.7 | 70.8 | 68.1 | schematic detector |
+| Detector error after a common-mode step (dB) | project row, 75 ns after the step | +-0.3 | +0.002 | +0.005 | +0.001 | -0.001 | schematic detector |
+| Logic clock lead margin (ns) | project row, `clk_logic` edge less flag settling, less the lead the flow times | at least 0 | 1.47 | 0.95 | 0.92 | 1.28 | schematic detector |
+| Logic clock late margin (ns) | project row, the flow's latest edge (6.0 ns) less the edge | at least 0 | 2.59 | 1.29 | 3.19 | 0.96 | schematic detector |
 | Largest fine-step deviation from 1.6 dB (dB) | core alone, codes 24 to 31 | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | extracted core |
-| Model against transistors (dB) | largest over 32 codes at 470, 600 and 862 MHz | at most 0.5 | 0.029 | 0.030 | 0.024 | 0.033 | model and extracted core |
-| Smallest step of the model (dB) | project row, 600 MHz | at least 0.8 | 1.31 | 1.28 | 1.36 | 1.42 | model |
-| Largest step of the model (dB) | project row, 600 MHz | at most 2.4 | 1.87 | 1.87 | 1.86 | 1.83 | model |
+| Model against transistors (dB) | largest over 32 codes at 470, 600 and 862 MHz | at most 0.5 | 0.030 | 0.032 | 0.026 | 0.034 | model and extracted core |
+| Smallest step of the model (dB) | project row, 600 MHz | at least 0.8 | 1.32 | 1.29 | 1.37 | 1.43 | model |
+| Largest step of the model (dB) | project row, 600 MHz | at most 2.4 | 1.86 | 1.86 | 1.85 | 1.82 | model |
 | Failed checks of the logic bench | | 0 | 0 | | | | model and logic |
 | Unknown outputs after reset | | 0 | 0 | | | | logic, RTL and gates |
 | Flow violations | routing, antenna, slew, capacitance, fanout | 0 | 0 | | | | sky130_fd_sc_hd |
-| Worst setup slack (ns) | slow and fast, 5 % derate | at least 0 | 14.98 | | | | sky130_fd_sc_hd |
-| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.214 | | | | sky130_fd_sc_hd |
+| Worst setup slack (ns) | slow and fast, 5 % derate, against the logic clock edge | at least 0 | 0.564 | | | | sky130_fd_sc_hd |
+| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.233 | | | | sky130_fd_sc_hd |
 
-The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF OPEN` with 26 of 31 spec items passed and the three threshold rows and the two nominal threshold rows failing on the pending list, and the core's ended `SIGNOFF PASS`. The threshold rows are missed under mismatch after three recorded attempts of the auto-zeroed detector (section 9).
+The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF PASS` with 34 of 34 spec items passed, and so did the core's.
 
 ## 5. Real-number model
 
@@ -166,33 +169,33 @@ The model's figures at each corner are given below, from the same CI run. The th
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| Largest model error (dB) | 0.029 | 0.030 | 0.024 | 0.033 |
-| High threshold (mV, dBm) | 200.7, -3.95 | 214.2, -3.39 | 208.1, -3.64 | 225.2, -2.95 |
-| Low threshold (mV, dBm) | 114.6, -8.82 | 124.0, -8.13 | 114.6, -8.82 | 132.3, -7.57 |
+| Largest model error (dB) | 0.030 | 0.032 | 0.026 | 0.034 |
+| High threshold (mV, dBm) | 198.6, -4.04 | 192.9, -4.29 | 204.4, -3.79 | 210.3, -3.54 |
+| Low threshold (mV, dBm) | 114.2, -8.85 | 109.4, -9.22 | 119.2, -8.47 | 120.9, -8.35 |
 
-The 19 points that set the parameters agree by construction, so the figure is set by the other 77. The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. Under the planted ratio-rule slip (section 9) the largest step of the model rose to 2.61 to 2.67 dB over the four corners in the same CI run.
+The 19 points that set the parameters agree by construction, so the figure is set by the other 77. The error is small because the gain of the macro separates into a coarse, a fine and a frequency part to within a few hundredths of a dB. Under the planted ratio-rule slip (section 9) the largest step of the model rose to 2.60 to 2.67 dB over the four corners in the same CI run.
 
 ## 6. Logic
 
 `agc_ctrl` contains 40 flip-flops and no latches. The same `rtl/agc_ctrl.sv` runs in the whole-circuit transients through d_cosim (Verilator), in the Icarus benches and through the stock OpenROAD flow.
 
-`logic_bench` (`model/logic_bench.sv`) closes `agc_ctrl` through the nominal model, and a second copy through a hand-written parameter set with the narrowest window and the most uneven steps that the specification allows. It checks a 30 dB step each way, saturation at codes 0 and 31, both flags high, the RSSI ceiling and its retry on either flag, the run of equal decisions, the hold after a coarse change, two carriers beating inside the window, an RSSI trip inside the window and reset in the middle of a move. `logic_reset` (`tests/logic_reset_tb.sv`) starts the RTL and a Yosys gate-level netlist with every input unknown, with and without a running clock, and counts unknown outputs after reset.
+`logic_bench` (`model/logic_bench.sv`) closes `agc_ctrl` through the nominal model, and a second copy through a hand-written parameter set with the narrowest window and the most uneven steps that the specification allows. Both copies run on a logic clock delayed from the falling edge of `clk` (3.4 ns for the nominal copy, 6.0 ns for the other), with the model's flags taken at that falling edge, and every code change must fall inside the zero phase. It checks a 30 dB step each way, saturation at codes 0 and 31, both flags high, the RSSI ceiling and its retry on either flag, the run of equal decisions, the hold after a coarse change, two carriers beating inside the window, an RSSI trip inside the window and reset in the middle of a move. `logic_reset` (`tests/logic_reset_tb.sv`) starts the RTL and a Yosys gate-level netlist with every input unknown, with and without a running clock, and counts unknown outputs after reset.
 
-`flow/logic_flow.sh` takes `agc_ctrl` through OpenROAD-flow-scripts on sky130hd at 20 MHz with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners and a 5 % derate on every delay. The routed block is then timed in OpenSTA at each corner alone.
+`flow/logic_flow.sh` takes `agc_ctrl` through OpenROAD-flow-scripts on sky130hd at 20 MHz with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners and a 5 % derate on every delay. The routed block is then timed in OpenSTA at each corner alone. The flags are timed against the `clk_logic` edge at the same process: at the slow library an edge 4.0 ns after the decision and flags settled 0.6 ns after it, at the fast library 2.0 and 0.3 ns, the earliest case that the supply and temperature ranges allow (ff, 1.98 V, -40 C gives 2.26 and 0.17 ns). The code must reach the switch buffers within 3 ns of the edge.
 
 The results of the logic benches and the flow are given below, from the same CI run.
 
 | Figure | Value |
 |---|---|
-| Checks of `logic_bench` | 53, 0 failed |
+| Checks of `logic_bench` | 54, 0 failed |
 | Settling of the 30 dB step in the model loop | 20 clocks each way |
 | Output checks of `logic_reset` | 476, 0 unknown |
-| Cells after the flow | 313 (40 flip-flops), 2,659 um2, 51 % of a 5,172 um2 core |
-| Setup slack, slow and fast corner (ns) | 14.98, 18.35 |
-| Hold slack, fast and slow corner (ns) | 0.218, 0.617 |
-| Worst hold slack of the flow's own report (ns) | 0.214 |
+| Cells after the flow | 40 flip-flops, 2,947 um2, 57 % of the core |
+| Setup slack, slow and fast corner (ns) | 0.564, 0.749 |
+| Hold slack, fast and slow corner (ns) | 0.246, 0.666 |
+| Worst hold slack of the flow's own report (ns) | 0.233 |
 | Routing DRC and antenna violations | 0, 0 |
-| Flow run time | 116 s |
+| Flow run time | 107 s |
 
 Both corners are timed on the flow's one nominal extraction (`6_final.spef`), not on a minimum and a maximum of the wires.
 
@@ -216,11 +219,13 @@ The plots are made by `make plots` (`scripts/plot_results.py`) from the run fold
 
 ## 8. Layout
 
-`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 86effc3). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
+`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 319ca79). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
 
 ## 9. Verification status
 
-Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. The macro ends `SIGNOFF OPEN` because the three detector threshold rows and the two nominal threshold rows stay on the pending list (`signoff/pending`) with their best figures. Three recorded attempts of the auto-zeroed detector left a threshold sigma of 0.86 to 1.23 dB against a budget of 0.39 dB, from the mismatch of the replica tail and the squarers. Three recorded attempts of a detector whose paths swap roles met the low threshold and the window at the four corners, with a low-threshold sigma of 0.46 to 0.57 dB, but left the high threshold 0.05 dB out at ss_cold and the sampled swing at 18 and 25 mV at ff_hot and ss_hot, under its 30 mV row, so it was not adopted. Three recorded attempts at centring the nominal thresholds were not adopted either, because the swing run at ff_hot stopped without a figure. In the CI run of commit 86effc3 sign-off also reports each threshold row as an error, because the out-of-reach records of the locked limits name notes by title where it expects file paths. The core ends `SIGNOFF PASS`.
+Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. In the CI run of commit 319ca79 the macro and the core both ended `SIGNOFF PASS`, and `signoff/pending` holds only the three analog cells that are not drawn yet (`atten`, `bias`, and the detector with its comparators), whose locked rows no configuration uses so far.
+
+The detector thresholds are met at the four corners with 30 mismatch samples, with about 1 dB left to the -+2.5 dB limit. The detector whose paths swap roles took four recorded attempts (note "Detector paths that swap roles"). The fourth, adopted one gives a threshold sigma of 0.18 to 0.22 dB (high) and 0.31 to 0.36 dB (low), against 0.86 to 1.23 dB at the low threshold for the auto-zeroed detector of the earlier releases. Its nominal thresholds lie within -+0.44 dB at the four corners, and at 470 and 862 MHz within 0.4 dB of the 600 MHz figure at tt and ss_hot (`make thresholds_band`, document "gist-rfvga crossing runs").
 
 The planted faults below are patches that sign-off applies to a copy of the project, each caught by the check given.
 
