@@ -2,6 +2,8 @@
 
 ## 1. Design
 
+This section describes the paths as the first three attempts built them, and section 8 gives the parts that the fourth, adopted attempt changed.
+
 Two identical RF paths, A and B, each hold a coupling, a degenerated buffer and two squarers, one for each threshold. In the zero phase the squarers of path A hold their taps and those of path B read the tone, and in the measure phase the roles are reversed. Each comparator takes the A and B squarers of its threshold and decides on the change of their difference between the two phases, so a gain difference between the two squarers cancels and the threshold is set by the tap against the path's gain.
 
 The squarer gates sit 0.45 V under `vdd` in both roles. The buffer is an NMOS pair with split tails, poly degeneration between them and poly loads to `vdd`, and its tail current follows `vref` over a poly resistor (`vtail`), so the load drop is a poly ratio times `vref`. The tap string hangs from `vdd` with 20 uA from `vtail`, so its centre sits at the buffer output level over supply and corners, and the taps are poly ratios times `vref`. At that level no NMOS switch conducts at ss_cold, so the role switches are PMOS with their wells on the squarer gates. Each squarer is an NMOS pair and two reference devices of the pair's size on one tail, the reference gates on the midpoint of the pair gates. The reference current is mirrored into the output, where the pair current less the reference current flows through a poly load to a divider node. The comparators are unchanged and auto-zeroed, and each comparator input now carries one squarer output, so the third comparator that only loaded the references was removed.
@@ -145,4 +147,17 @@ The table below gives 30 samples at each corner before the taps were centred, fr
 | ss_hot | -0.23/+0.94 | -0.86/+1.27 | 3.83 | +0.44 / +0.19 |
 
 The sigma is 0.18 to 0.22 dB (high) and 0.31 to 0.36 dB (low), against 0.42 to 0.66 and 0.46 to 0.58 dB in the third attempt. The taps were then set to the middle of the extremes of mean -+3 sigma over the four corners. For the high threshold that middle is -0.01 dB and the middle of the nominal spread +0.13 dB, and for the low threshold -0.21 and -0.25 dB, so the two middles nearly agree. The high tap was lowered by 0.06 dB and the low tap raised by 0.22 dB, with the string's centre and bottom kept in place. Without mismatch the thresholds then stood at -0.06 / -0.06, -0.31 / -0.44, +0.19 / +0.31 and +0.44 / +0.44 dB (high / low) at tt, ss_cold, ff_hot and ss_hot, within the -+0.5 dB of the nominal rows (same command, `--samples 0`).
+
+## 9. Result
+
+The fourth attempt is the macro's detector. The table below gives its figures in the CI run of commit 319ca79 (`.ci/run` on a clean clone, 2026-12-23), as mean -+3 sigma of 30 samples and without mismatch, in dB.
+
+| Corner | high_err_db | low_err_db | window_db, mean - 3 sigma | Nominal high / low | swing_gate_mv |
+|---|---|---|---|---|---|
+| tt | -0.81/+0.41 | -1.01/+0.81 | 3.71 | -0.06 / -0.06 | 127.0 |
+| ss_cold | -1.07/+0.29 | -1.46/+0.45 | 3.90 | -0.31 / -0.44 | 196.7 |
+| ff_hot | -0.44/+0.73 | -0.72/+1.26 | 3.65 | +0.19 / +0.31 | 70.8 |
+| ss_hot | -0.27/+0.84 | -0.63/+1.40 | 3.60 | +0.44 / +0.44 | 68.1 |
+
+The threshold rows, the window and the nominal rows are met at the four corners, and so is every other row of the macro. The macro draws 5.08 mA at tt, and the maximum-code gain is at least 7.61 dB over the band at every corner.
 
