@@ -47,7 +47,7 @@ Every block works at every crossing, and every row that these benches judge is m
 
 ## 3. Listed cases
 
-At `ff_hot_lv` both nominal thresholds sit 0.94 dB high, against +0.19 and +0.31 dB at `ff_hot`, which differs only in its 1.98 V supply. The thresholds rise with a falling supply by about 1.4 dB/V (at tt, -0.31 dB at 1.98 V and +0.19 dB at 1.62 V, `signoff sim signoff/rfvga.toml thresholds --corner tt --samples 0 --at vdd=V`, 2026-12-23). The squarer gates, the buffer loads and the tap string's centre all hang from `vdd`, so the squarer pairs and their cascoded source lose room at low supply, most at the hot fast corner where the high squarer's pair sits nearest triode at its tap. The case is listed. With the sigma of `ff_hot` it keeps th_high and th_low within about +2.2 dB, inside the +-2.5 dB of the specification, and the nominal rows are judged at the locked corners only.
+At `ff_hot_lv` both nominal thresholds sit 0.94 dB high, against +0.19 and +0.31 dB at `ff_hot`, which differs only in its 1.98 V supply. The thresholds rise with a falling supply by about 1.4 dB/V (at tt, -0.31 dB at 1.98 V and +0.19 dB at 1.62 V, `signoff sim signoff/rfvga.toml thresholds --corner tt --samples 0 --at vdd=V`, 2026-12-23). The squarer gates, the buffer loads and the tap string's centre all hang from `vdd`, so the squarer pairs and their cascoded source lose room at low supply, most at the hot fast corner where the high squarer's pair sits nearest triode at its tap. The case is listed. With the sigma of `ff_hot` in the CI run at 319ca79 the low threshold there would reach about +1.9 dB at mean + 3 sigma, inside the +-2.5 dB of the specification. That is an estimate, and no mismatch run was made at the crossing. The nominal rows are judged at the locked corners only.
 
 The maximum-code gain at `ff_hot_lv_rc_high` is 6.31 dB, the lowest of all cases, because fast hot devices at 1.62 V have the lowest pair output resistance (gm over gds of 6), and the two detector paths load the output more than the detector of release 0.4 (7.01 dB there). It keeps 0.31 dB over the limit on the extracted core.
 
