@@ -115,7 +115,7 @@ The design is kept in the files below.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list. The Python packages of the tests and plots (`requirements.txt`) are installed into `build/pydeps` by the targets that need them.
 
-Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (444 s on a fresh clone of 67647ec with an empty HOME, 2026-12-22: 32 cycles, no code change after; see the note "Loop benches out of time on the extracted core" for why it was once much longer), and the second builds the same library, installs the Python packages and passes the tests.
+Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (538 s on a fresh clone of 8626834 with an empty HOME, 2026-12-23, beside the crossing runs: 32 cycles, no code change after; see the note "Loop benches out of time on the extracted core" for why it was once much longer), and the second builds the same library, installs the Python packages and passes the tests.
 
 ```
 make agc_step
