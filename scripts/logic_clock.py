@@ -2,22 +2,11 @@
 # ------------------------------------------------------------------------------
 # logic_clock.py  logic clock margins against the flow's constraints
 # ------------------------------------------------------------------------------
-"""Margins of the logic_clock bench against flow/constraint.sdc.
+"""Margins of the logic_clock bench against flow/constraint.sdc."""
 
-The deck prints clk_logic_delay_ns and flag_settle_ns into run.log in
-$SIGNOFF_DIR. The constraints take the flags at the logic edge after their
-decision, so what they assume is the lead of that edge over the flags, the
-edge less the flags' settling. They time the slow library with the lead at
-the ss process and the fast library with the lead at ff. Every other process
-lies between the two libraries and is held to the fast library's lead, the
-shortest that the flow times.
-
-Printed figures, each at least 0 when the macro meets the constraints:
-
-    clk_logic_lead_margin_ns  lead less the lead timed at the process
-    clk_logic_late_margin_ns  latest edge of the flags' hold less the edge
-"""
-
+# The constraints take the flags at the logic edge after their decision, so
+# they assume a lead of that edge over the flags' settling: the ss library's
+# at the ss process, and the ff library's, the shortest timed, elsewhere.
 
 import os
 import re

@@ -141,7 +141,7 @@ The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a c
 | Tap current loop phase margin (deg) | project row | at least 60 | 68.5 | 70.4 | 67.0 | 70.7 | schematic |
 | Sampled swing at the low comparator's preamp gate (mV) | project row, low threshold | at least 30 | 127.0 | 196.7 | 70.8 | 68.1 | schematic detector |
 | Detector error after a common-mode step (dB) | project row, 75 ns after the step | +-0.3 | +0.002 | +0.005 | +0.001 | -0.001 | schematic detector |
-| Logic clock lead margin (ns) | project row, `clk_logic` edge less flag settling, less the lead the flow times | at least 0 | 1.47 | 0.95 | 0.92 | 1.28 | schematic detector |
+| Logic clock lead margin (ns) | project row, `clk_logic` edge less flag settling, less the flow's timed lead | at least 0 | 1.47 | 0.95 | 0.92 | 1.28 | schematic detector |
 | Logic clock late margin (ns) | project row, the flow's latest edge (6.0 ns) less the edge | at least 0 | 2.59 | 1.29 | 3.19 | 0.96 | schematic detector |
 | Largest fine-step deviation from 1.6 dB (dB) | core alone, codes 24 to 31 | at most 0.8 | 0.27 | 0.27 | 0.26 | 0.23 | extracted core |
 | Model against transistors (dB) | largest over 32 codes at 470, 600 and 862 MHz | at most 0.5 | 0.030 | 0.032 | 0.026 | 0.034 | model and extracted core |

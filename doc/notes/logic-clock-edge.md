@@ -4,7 +4,7 @@
 
 With the swapped paths both halves of a decision must see one gain code, so the code changes at the start of the zero phase. `agc_ctrl` therefore runs on `clk_logic`, a macro pin driven by the cell `logic_clock` in the detector. It takes `az` from the zero-phase generator through four inverters of long channel (1/1.2 um PMOS, 0.5/1.2 um NMOS) and two pin drivers (2/1 um and 6/3 um), so it rises a chain delay after the falling edge of `clk` and falls the same delay after the rising edge. The chain slows with the process as the logic does, which is why each library of the flow is timed against the edge at its own process.
 
-The flags are read at the logic edge after their decision. What the constraints assume is therefore the lead of that edge over the flags, the edge less the flags' settling, both taken from the falling edge of `clk` at half the logic supply at the logic's pins. The table below gives the figures of `flow/constraint.sdc`.
+The flags are read at the logic edge after their decision. What the constraints assume is therefore how far that edge leads the flags, the edge less the flags' settling, both taken from the falling edge of `clk` at half the logic supply at the logic's pins. The table below gives the figures of `flow/constraint.sdc`.
 
 | Figure | ss process (slow library) | ff process (fast library) |
 |---|---|---|
