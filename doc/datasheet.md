@@ -114,7 +114,7 @@ The table gives every row of the specification and the project's own rows at the
 | ff_hot | ff | 1.98 | 85 | low |
 | ss_hot | ss | 1.62 | 85 | low |
 
-The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 1463 s on 8 cores).
+The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 1463 s on 8 cores). The CI run of commit 43ab0cb, with the loop decks listed first and only documents changed besides, gave the same figures and took 1305 s.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
