@@ -14,7 +14,7 @@ cosim_smoke  agc_ctrl library loads and steps in d_cosim
 * asynchronous reset ahead of the first clock edge.
 vclk   clk    0      pulse(0 {vdig} 24.95n 100p 100p 24.9n 50n)
 vrst   rst_n  0      pwl(0 {vdig} 1n {vdig} 1.1n 0 60n 0 60.1n {vdig})
-vhi    det_hi 0      pwl(0 0 500n 0 500.1n {vdig} 2.5u {vdig} 2.5001u 0)
+vhi    det_hi 0      pwl(0 0 500n 0 500.1n {vdig} 2.1u {vdig} 2.1001u 0)
 vlo    det_lo 0      0
 vrs1   rssi1  0      0
 vrs2   rssi2  0      0

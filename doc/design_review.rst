@@ -134,9 +134,11 @@ The table lists every finding on the plan and where it stands.
      - Two carriers 5 MHz apart swing the detector across both thresholds
        every 200 ns, and the loop follows the envelope.
      - high
-     - Twelve equal decisions in a row are needed before the first step of
-       a move, then the code steps every clock.
-     - ``tests/agc_ctrl_tb.sv``, ``agc_two_carrier`` (row ``agc_two_carrier``)
+     - A lowering needs a lead of 4 lower decisions over raise decisions
+       in the last 12, a raise a run of 12, then the code steps every
+       clock (section 6).
+     - ``tests/agc_ctrl_tb.sv``, ``agc_two_carrier`` (row ``agc_two_carrier``),
+       ``agc_two_carrier_step``
    * - C3
      - A step from -32 dBm settles at code 31 far below the window, which the
        bench scored as settled.
@@ -444,6 +446,10 @@ own notes there, with cause and fix.
        stalls the run on a nearly balanced input
      - Three recorded attempts, not adopted; nominal rows pending
      - "Detector thresholds centred over corners"
+   * - Two carriers 5 MHz apart held above the window, because the beat's
+       null ended every run of 12 lower decisions
+     - Lowering on a lead of 4 over the last 12 decisions
+     - "Two carriers held above the window by the run of equal decisions"
 
 7. Planted faults
 =================

@@ -11,10 +11,14 @@ module logic_bench;
   localparam int  SETTLE_MAX = 40;
   localparam int  QUIET      = 16;
   localparam int  RUN_LENGTH = 12;
+  localparam int  LOWER_LEAD = 4;
   localparam int  RETRY      = 4096;
   localparam int  BEAT_TICKS = 400;
   localparam real BEAT_HZ    = 5e6;
-  localparam real PI         = 3.14159265358979;
+  localparam int  NOISE_TONES = 32;
+  localparam real NOISE_HZ    = 7.6e6;
+  localparam int  NOISE_TICKS = 2000;
+  localparam real PI          = 3.14159265358979;
 
   // clk_logic after the falling edge of clk: the logic_clock figure at tt for
   // the nominal loop, the latest edge of its row for the narrow-window loop
@@ -129,13 +133,15 @@ module logic_bench;
     return (n == 0) ? "nominal model" : "narrow-window model";
   endfunction
 
-  // one tone at the pins
+  // one tone at the pins, unless two carriers or a noise-like envelope drive them
   bit  carriers    = 1'b0;
+  bit  noise       = 1'b0;
   real carrier_vpk = 0.0;
   real beat_origin = 0.0;
 
   task automatic level(input real dbm_value);
     carriers = 1'b0;
+    noise    = 1'b0;
     in_dbm   = dbm_value;
     in_vpk   = vpk(dbm_value);
   endtask
@@ -146,6 +152,7 @@ module logic_bench;
     carrier_vpk = vpk(mean_dbm - 10.0 * $log10(2.0));
     beat_origin = origin_ns;
     in_dbm      = mean_dbm;
+    noise       = 1'b0;
     carriers    = 1'b1;
   endtask
 
@@ -157,6 +164,43 @@ module logic_bench;
       beat   = $cos(PI * BEAT_HZ * ($realtime - beat_origin) * 1e-9);
       in_vpk = 2.0 * carrier_vpk * ((beat < 0.0) ? -beat : beat);
       #1;
+    end
+  end
+
+  // Noise-like envelope of an OFDM channel NOISE_HZ wide, mean_dbm in all: a
+  // sum of NOISE_TONES unit tones at seeded frequencies and phases, whose
+  // envelope is close to Rayleigh. It is recomputed every 5 ns.
+  real noise_vpk   = 0.0;
+  real noise_freq  [NOISE_TONES];
+  real noise_phase [NOISE_TONES];
+
+  task automatic noise_channel(input real mean_dbm);
+    int seed;
+    seed = 1;
+    for (int k = 0; k < NOISE_TONES; k++) begin
+      noise_freq[k]  = NOISE_HZ * (($random(seed) & 32'hffff) / 65536.0 - 0.5);
+      noise_phase[k] = 2.0 * PI * ($random(seed) & 32'hffff) / 65536.0;
+    end
+    noise_vpk = vpk(mean_dbm);
+    in_dbm    = mean_dbm;
+    carriers  = 1'b0;
+    noise     = 1'b1;
+  endtask
+
+  real noise_re, noise_im, noise_arg;
+
+  always begin
+    wait (noise);
+    while (noise) begin
+      noise_re = 0.0;
+      noise_im = 0.0;
+      for (int k = 0; k < NOISE_TONES; k++) begin
+        noise_arg = 2.0 * PI * noise_freq[k] * $realtime * 1e-9 + noise_phase[k];
+        noise_re += $cos(noise_arg);
+        noise_im += $sin(noise_arg);
+      end
+      in_vpk = noise_vpk * $sqrt((noise_re * noise_re + noise_im * noise_im) / NOISE_TONES);
+      #5;
     end
   end
 
@@ -347,6 +391,25 @@ module logic_bench;
     end
   endtask
 
+  // Mean output of the nominal loop, from the mean input level and the gain
+  // of its code. A modulated input is judged by it 40 clocks after a step, and
+  // the code must hold for the 20 clocks after that.
+  task automatic judge_mean(input string name);
+    real settled_dbm, low_dbm, high_dbm;
+    int  moved, hi_seen, lo_seen;
+    tick(SETTLE_MAX);
+    settled_dbm = in_dbm + loop[0].gain_db;
+    low_dbm     = dbm(loop[0].model.low_vpk);
+    high_dbm    = dbm(loop[0].model.high_vpk);
+    count_changes(WATCH - SETTLE_MAX, moved, hi_seen, lo_seen);
+    check(settled_dbm >= low_dbm && settled_dbm <= high_dbm,
+          $sformatf("%s: mean output inside the window after %0d cycles", name, SETTLE_MAX),
+          $sformatf("%.2f dBm at code %0d, window %.2f to %.2f dBm", settled_dbm, code_of(0), low_dbm, high_dbm));
+    check(moved == 0, $sformatf("%s: no code change in the %0d cycles after", name, WATCH - SETTLE_MAX),
+          $sformatf("%0d changes", moved));
+    $display("%s: mean output %.2f dBm at code %0d after %0d cycles", name, settled_dbm, code_of(0), SETTLE_MAX);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------
@@ -355,7 +418,8 @@ module logic_bench;
   int         step_code;
   int         code_before, taken, changes, hi_count, lo_count, held, stays;
   int         crossings, bad_holds, last_lower, retries, early_raises;
-  real        base_dbm;
+  real        base_dbm, noise_sum;
+  int         noise_low, noise_high;
   logic [4:0] crossed;
 
   initial begin
@@ -401,7 +465,7 @@ module logic_bench;
     // -------------------------------------------------------------------------
     restart(-32.0);
     level(-2.0);
-    tick(RUN_LENGTH + 4);
+    tick((RUN_LENGTH + LOWER_LEAD) / 2 + 2);
     check(code_of(0) < 5'd31 && code_of(0) > 5'(step_code), "reset mid-move: loop moving before reset",
           $sformatf("code %0d", code_of(0)));
     #9 rst_n = 1'b0;
@@ -423,26 +487,26 @@ module logic_bench;
           $sformatf("code %0d, step %0d", settled[0], step_code));
 
     // -------------------------------------------------------------------------
-    // Run of equal decisions
+    // Count of lower decisions and run of raise decisions
     // -------------------------------------------------------------------------
     restart(-2.0);
     base_dbm = in_dbm;
     code_before = code_of(0);
     level(base_dbm + 6.0);
-    count_changes(RUN_LENGTH - 1, changes, hi_count, lo_count);
+    count_changes(LOWER_LEAD - 1, changes, hi_count, lo_count);
     level(base_dbm);
     tick(1);
-    check(changes == 0 && hi_count == RUN_LENGTH - 1 && code_of(0) === 5'(code_before),
-          "run: 11 det_hi decisions leave the code",
+    check(changes == 0 && hi_count == LOWER_LEAD - 1 && code_of(0) === 5'(code_before),
+          "count: 3 det_hi decisions leave the code",
           $sformatf("%0d changes, %0d det_hi, code %0d from %0d", changes, hi_count, code_of(0), code_before));
     tick(20);
 
     level(base_dbm + 6.0);
-    count_changes(RUN_LENGTH - 1, changes, hi_count, lo_count);
+    count_changes(LOWER_LEAD - 1, changes, hi_count, lo_count);
     tick(1);
     level(base_dbm);
-    check(changes == 0 && code_of(0) === 5'(code_before - 1), "run: the 12th det_hi decision lowers one step",
-          $sformatf("%0d changes in 11, code %0d from %0d", changes, code_of(0), code_before));
+    check(changes == 0 && code_of(0) === 5'(code_before - 1), "count: the 4th det_hi decision lowers one step",
+          $sformatf("%0d changes in 3, code %0d from %0d", changes, code_of(0), code_before));
     tick(WATCH);
 
     code_before = code_of(0);
@@ -560,7 +624,7 @@ module logic_bench;
     forced_hi   = 1'b1;
     forced_lo   = 1'b1;
     force_flags = 1'b1;
-    count_changes(RUN_LENGTH, changes, hi_count, lo_count);
+    count_changes(LOWER_LEAD, changes, hi_count, lo_count);
     force_flags = 1'b0;
     check(changes == 1 && code_of(0) === 5'(code_before - 1), "both flags high: the code lowers",
           $sformatf("code %0d from %0d", code_of(0), code_before));
@@ -578,7 +642,7 @@ module logic_bench;
           $sformatf("code %0d", code_before));
 
     rssi1 = 1'b1;
-    tick(RUN_LENGTH);
+    tick(LOWER_LEAD);
     rssi1 = 1'b0;
     check(code_of(0) === 5'(code_before - 1), "rssi1: lowering inside the window",
           $sformatf("code %0d from %0d", code_of(0), code_before));
@@ -603,13 +667,15 @@ module logic_bench;
     check(code_of(0) === 5'(code_before) && hi_of(0) === 1'b0 && lo_of(0) === 1'b0,
           "rssi: loop settled at the same code again", $sformatf("code %0d", code_of(0)));
     rssi2 = 1'b1;
-    tick(RUN_LENGTH);
+    tick(LOWER_LEAD);
     rssi2 = 1'b0;
     check(code_of(0) === 5'(code_before - 1), "rssi2: lowering inside the window",
           $sformatf("code %0d from %0d", code_of(0), code_before));
+    // Under the ceiling every decision was det_lo, so the second lowering needs
+    // the lead against a history of raises.
     tick(1000);
     rssi2 = 1'b1;
-    tick(RUN_LENGTH);
+    tick((RUN_LENGTH + LOWER_LEAD) / 2);
     rssi2 = 1'b0;
     check(code_of(0) === 5'(code_before - 2), "rssi2: second lowering under the ceiling",
           $sformatf("code %0d from %0d", code_of(0), code_before));
@@ -676,6 +742,58 @@ module logic_bench;
     count_changes(BEAT_TICKS, changes, hi_count, lo_count);
     check(changes == 0 && lo_count > 0, "two carriers, near the low threshold: no code change",
           $sformatf("%0d changes, det_hi on %0d and det_lo on %0d edges", changes, hi_count, lo_count));
+    level(-8.0);
+    tick(10);
+
+    // -------------------------------------------------------------------------
+    // Two carriers stepped above the window
+    // -------------------------------------------------------------------------
+    // From code 31 the beat's null reads inside the window or below it, so
+    // the lowering must come from the count. Each case runs with the beat
+    // peaks on falling edges and on rising edges.
+    for (int origin = 0; origin <= 25; origin += 25) begin
+      restart(-32.0);
+      two_carriers(-32.0, real'(origin));
+      tick(20);
+      two_carriers(-2.0, real'(origin));
+      judge_mean($sformatf("two carriers, 30 dB step, beat origin %0d ns", origin));
+
+      rst_n = 1'b0;
+      #1 two_carriers(centre_dbm_of(0) - loop[0].gain_db, real'(origin));
+      tick(2);
+      rst_n = 1'b1;
+      tick(20);
+      two_carriers(dbm(loop[0].model.high_vpk) + 5.2 - loop[0].gain_db, real'(origin));
+      judge_mean($sformatf("two carriers, 5.2 dB over the window, beat origin %0d ns", origin));
+    end
+
+    // -------------------------------------------------------------------------
+    // Noise-like envelope
+    // -------------------------------------------------------------------------
+    // The loop follows the envelope from code to code, so the mean output is
+    // averaged over the code changes and must lie inside the window.
+    restart(-32.0);
+    noise_channel(-2.0);
+    tick(100);
+    noise_sum   = 0.0;
+    noise_low   = 31;
+    noise_high  = 0;
+    code_before = code_of(0);
+    changes     = 0;
+    repeat (NOISE_TICKS) begin
+      tick(1);
+      noise_sum  += in_dbm + loop[0].gain_db;
+      noise_low   = (code_of(0) < noise_low) ? code_of(0) : noise_low;
+      noise_high  = (code_of(0) > noise_high) ? code_of(0) : noise_high;
+      changes    += int'(code_of(0) !== 5'(code_before));
+      code_before = code_of(0);
+    end
+    noise_sum = noise_sum / NOISE_TICKS;
+    check(noise_sum >= dbm(loop[0].model.low_vpk) && noise_sum <= dbm(loop[0].model.high_vpk),
+          "noise-like envelope 30 dB over the window: mean output inside the window",
+          $sformatf("%.2f dBm", noise_sum));
+    $display("noise-like envelope, %.1f MHz: mean output %.2f dBm, codes %0d to %0d, %0d changes in %0d cycles",
+             NOISE_HZ / 1e6, noise_sum, noise_low, noise_high, changes, NOISE_TICKS);
     level(-8.0);
     tick(10);
 

@@ -4,6 +4,7 @@
 
 module agc_ctrl #(
   parameter int RUN_LENGTH  = 12,
+  parameter int LOWER_LEAD  = 4,
   parameter int RETRY_COUNT = 4096,
   parameter bit COARSE_HOLD = 1'b1
 ) (
@@ -18,7 +19,8 @@ module agc_ctrl #(
   output logic [7:1] fsel
 );
 
-  localparam int RUN_WIDTH   = $clog2(RUN_LENGTH + 1);
+  localparam int HISTORY     = RUN_LENGTH - 1;
+  localparam int COUNT_WIDTH = $clog2(RUN_LENGTH + 1) + 1;
   localparam int RETRY_WIDTH = $clog2(RETRY_COUNT + 1);
 
   localparam logic [1:0] HOLD  = 2'd0;
@@ -26,14 +28,14 @@ module agc_ctrl #(
   localparam logic [1:0] RAISE = 2'd2;
 
   localparam logic [4:0]             CODE_MAX  = 5'd31;
-  localparam logic [RUN_WIDTH-1:0]   RUN_FULL  = RUN_WIDTH'(RUN_LENGTH);
   localparam logic [RETRY_WIDTH-1:0] RETRY_END = RETRY_WIDTH'(RETRY_COUNT - 1);
 
   // ---------------------------------------------------------------------------
   // State
   // ---------------------------------------------------------------------------
-  logic [1:0]             run_dir,  run_dir_next;
-  logic [RUN_WIDTH-1:0]   run_len,  run_len_next;
+  // decisions of the last HISTORY clocks that were not blanked, newest in bit 0
+  logic [HISTORY-1:0]     lowered,  lowered_next;
+  logic [HISTORY-1:0]     raised,   raised_next;
   logic                   blank,    blank_next;
   logic [4:0]             ceiling,  ceiling_next;
   logic [RETRY_WIDTH-1:0] retry,    retry_next;
@@ -57,33 +59,47 @@ module agc_ctrl #(
   end
 
   // ---------------------------------------------------------------------------
+  // Counts of the history
+  // ---------------------------------------------------------------------------
+  function automatic logic signed [COUNT_WIDTH-1:0] lead_of(input logic [HISTORY-1:0] down,
+                                                           input logic [HISTORY-1:0] up);
+    lead_of = '0;
+    for (int k = 0; k < HISTORY; k++)
+      lead_of = lead_of + COUNT_WIDTH'(down[k]) - COUNT_WIDTH'(up[k]);
+  endfunction
+
+  logic signed [COUNT_WIDTH-1:0] lead;
+  logic                          lower_ready;
+  logic                          raise_ready;
+
+  // A lowering needs the lower decisions among the last RUN_LENGTH to lead the
+  // raise decisions by LOWER_LEAD. Holds count for neither, so the nulls of a
+  // beating envelope cannot keep the loop above the window. Both conditions
+  // come from registers, and the flags only select the move.
+  assign lead        = lead_of(lowered, raised);
+  assign lower_ready = lead >= signed'(COUNT_WIDTH'(LOWER_LEAD - 1));
+
+  // A raise needs RUN_LENGTH raise decisions in a row.
+  assign raise_ready = &raised;
+
+  // ---------------------------------------------------------------------------
   // Next state
   // ---------------------------------------------------------------------------
   always_comb begin
-    run_dir_next = run_dir;
-    run_len_next = run_len;
+    lowered_next = lowered;
+    raised_next  = raised;
     code_next    = code;
 
-    // A blanked clock leaves the run untouched, so a coarse crossing costs one
-    // cycle and does not restart the run of equal decisions.
+    // A blanked clock leaves the history untouched, so a coarse crossing costs
+    // one cycle and does not restart the count.
     if (!blank) begin
-      if (decision == HOLD) begin
-        run_dir_next = HOLD;
-        run_len_next = '0;
-      end else if (decision == run_dir) begin
-        if (run_len != RUN_FULL)
-          run_len_next = run_len + 1'b1;
-      end else begin
-        run_dir_next = decision;
-        run_len_next = RUN_WIDTH'(1);
-      end
+      lowered_next = (lowered << 1) | HISTORY'(decision == LOWER);
+      raised_next  = (raised << 1)  | HISTORY'(decision == RAISE);
 
-      if (run_len_next == RUN_FULL) begin
-        if (decision == LOWER && code != 5'd0)
-          code_next = code - 1'b1;
-        else if (decision == RAISE && code < ceiling)
-          code_next = code + 1'b1;
-      end
+      if (decision == LOWER && lower_ready && code != 5'd0)
+        code_next = code - 1'b1;
+      else if (decision == RAISE && raise_ready && code < ceiling)
+        code_next = code + 1'b1;
     end
   end
 
@@ -117,8 +133,8 @@ module agc_ctrl #(
       code    <= CODE_MAX;
       csel    <= 4'b1000;
       fsel    <= 7'b1111111;
-      run_dir <= HOLD;
-      run_len <= '0;
+      lowered <= '0;
+      raised  <= '0;
       blank   <= 1'b0;
       ceiling <= CODE_MAX;
       retry   <= '0;
@@ -127,8 +143,8 @@ module agc_ctrl #(
       csel    <= 4'b0001 << code_next[4:3];
       for (int k = 1; k <= 7; k++)
         fsel[k] <= (3'(k) <= code_next[2:0]);
-      run_dir <= run_dir_next;
-      run_len <= run_len_next;
+      lowered <= lowered_next;
+      raised  <= raised_next;
       blank   <= blank_next;
       ceiling <= ceiling_next;
       retry   <= retry_next;

@@ -7,6 +7,7 @@
 module agc_ctrl_tb;
 
   localparam int RUN_LENGTH  = 12;
+  localparam int LOWER_LEAD  = 4;
   localparam int RETRY_COUNT = 4096;
 
   logic       clk    = 1'b0;
@@ -22,12 +23,13 @@ module agc_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Devices under test
   // ---------------------------------------------------------------------------
-  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .RETRY_COUNT(RETRY_COUNT)) dut (
+  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .LOWER_LEAD(LOWER_LEAD), .RETRY_COUNT(RETRY_COUNT)) dut (
     .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
     .rssi1(rssi1), .rssi2(rssi2), .code(code), .csel(csel), .fsel(fsel)
   );
 
-  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .RETRY_COUNT(RETRY_COUNT), .COARSE_HOLD(1'b0)) dut_nohold (
+  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .LOWER_LEAD(LOWER_LEAD), .RETRY_COUNT(RETRY_COUNT),
+             .COARSE_HOLD(1'b0)) dut_nohold (
     .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
     .rssi1(rssi1), .rssi2(rssi2), .code(code_nohold), .csel(csel_nohold), .fsel(fsel_nohold)
   );
@@ -82,6 +84,12 @@ module agc_ctrl_tb;
     expect_code(target, "go_to");
   endtask
 
+  // Holds age every decision out of the history.
+  task automatic clear_history();
+    flags(0, 0, 0, 0);
+    cycles(RUN_LENGTH);
+  endtask
+
   // code changes seen at falling edges
   int         code_changes = 0;
   logic [4:0] code_seen    = 5'd31;
@@ -95,17 +103,19 @@ module agc_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Reference model
   // ---------------------------------------------------------------------------
-  int model_code, model_dir, model_len, model_ceiling, model_retry, model_next, decision;
+  // history[0] is the newest unblanked decision, -1 lower, +1 raise, 0 hold
+  int model_code, model_ceiling, model_retry, model_next, decision, model_lead, model_raises;
+  int history [RUN_LENGTH-1];
   bit model_blank;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       model_code    = 31;
-      model_dir     = 0;
-      model_len     = 0;
       model_blank   = 0;
       model_ceiling = 31;
       model_retry   = 0;
+      foreach (history[k])
+        history[k] = 0;
     end else begin
       decision   = (det_hi || rssi1 || rssi2) ? -1 : (det_lo ? 1 : 0);
       model_next = model_code;
@@ -113,21 +123,19 @@ module agc_ctrl_tb;
       if (model_blank) begin
         model_blank = 0;
       end else begin
-        if (decision == 0) begin
-          model_dir = 0;
-          model_len = 0;
-        end else if (decision == model_dir) begin
-          model_len = (model_len < RUN_LENGTH) ? model_len + 1 : RUN_LENGTH;
-        end else begin
-          model_dir = decision;
-          model_len = 1;
+        model_lead   = (decision < 0) ? 1 : ((decision > 0) ? -1 : 0);
+        model_raises = (decision > 0) ? 1 : 0;
+        foreach (history[k]) begin
+          model_lead   += (history[k] < 0) ? 1 : ((history[k] > 0) ? -1 : 0);
+          model_raises += (history[k] > 0) ? 1 : 0;
         end
-        if (model_len == RUN_LENGTH) begin
-          if (decision < 0 && model_code > 0)
-            model_next = model_code - 1;
-          else if (decision > 0 && model_code < model_ceiling)
-            model_next = model_code + 1;
-        end
+        if (decision < 0 && model_lead >= LOWER_LEAD && model_code > 0)
+          model_next = model_code - 1;
+        else if (decision > 0 && model_raises == RUN_LENGTH && model_code < model_ceiling)
+          model_next = model_code + 1;
+        for (int k = RUN_LENGTH - 2; k > 0; k--)
+          history[k] = history[k-1];
+        history[0]  = decision;
         model_blank = (model_next / 8) != (model_code / 8);
       end
 
@@ -165,6 +173,11 @@ module agc_ctrl_tb;
   int changes_before;
   int lowered_at;
   int cycle;
+  int start_code;
+  int pattern_lead;
+  int held_patterns, steady_patterns, lowering_patterns, changes_steady;
+  int period [4];
+  string name;
 
   initial begin
     $timeformat(-9, 1, " ns", 12);
@@ -189,13 +202,16 @@ module agc_ctrl_tb;
     expect_code(31, "raise at 31");
     check(code_changes == changes_before, "no change at 31");
 
-    // run of 12, coarse hold, saturation at 0
+    // Raise decisions count against a lowering: after a full history of them,
+    // the k-th det_hi lowers once k - (RUN_LENGTH - k) reaches LOWER_LEAD.
     flags(1, 0, 0, 0);
-    cycles(RUN_LENGTH - 1);
-    expect_code(31, "eleventh det_hi");
-    check(code_nohold === 5'd31, "eleventh det_hi, no hold");
+    cycles((RUN_LENGTH + LOWER_LEAD) / 2 - 1);
+    expect_code(31, "det_hi against a history of raises, one short");
+    check(code_nohold === 5'd31, "det_hi against a history of raises, one short, no hold");
     cycles(1);
-    expect_code(30, "twelfth det_hi");
+    expect_code(30, "det_hi against a history of raises");
+
+    // coarse hold and saturation at 0
     for (int expected = 29; expected >= 0; expected--) begin
       if (expected == 22 || expected == 14 || expected == 6) begin
         cycles(1);
@@ -211,7 +227,7 @@ module agc_ctrl_tb;
     expect_code(0, "lower at 0");
     check(code_changes == changes_before, "no change at 0");
 
-    // raising needs its own run
+    // raising needs a run of RUN_LENGTH
     flags(0, 1, 0, 0);
     cycles(RUN_LENGTH - 1);
     expect_code(0, "eleventh det_lo");
@@ -219,69 +235,145 @@ module agc_ctrl_tb;
     expect_code(1, "twelfth det_lo");
     go_to(13);
 
-    // lowering has priority
-    flags(1, 1, 0, 0);
-    cycles(RUN_LENGTH);
-    expect_code(12, "det_hi and det_lo");
-    flags(0, 0, 0, 0);
+    // a run of raises ends at a hold or a lower decision
+    changes_before = code_changes;
+    flags(0, 1, 0, 0); cycles(RUN_LENGTH - 1);
+    flags(0, 0, 0, 0); cycles(1);
+    flags(0, 1, 0, 0); cycles(RUN_LENGTH - 1);
+    flags(1, 0, 0, 0); cycles(1);
+    flags(0, 1, 0, 0); cycles(RUN_LENGTH - 1);
+    flags(0, 0, 0, 0); cycles(1);
+    check(code_changes == changes_before, "interrupted raising runs");
+    expect_code(13, "after interrupted raising runs");
+
+    // from a clear history, the LOWER_LEAD-th det_hi lowers
+    clear_history();
+    flags(1, 0, 0, 0);
+    cycles(LOWER_LEAD - 1);
+    expect_code(13, "det_hi one short of the lead");
     cycles(1);
+    expect_code(12, "det_hi at the lead");
+    cycles(1);
+    expect_code(11, "det_hi after the lead");
     go_to(13);
 
-    // a hold or the opposite decision ends the run
-    changes_before = code_changes;
-    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
-    flags(0, 0, 0, 0); cycles(1);
-    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
-    flags(0, 1, 0, 0); cycles(1);
-    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
-    flags(0, 0, 0, 0); cycles(1);
-    check(code_changes == changes_before, "interrupted runs");
+    // lowering has priority
+    clear_history();
+    flags(1, 1, 0, 0);
+    cycles(LOWER_LEAD);
+    expect_code(12, "det_hi and det_lo");
+    go_to(13);
 
-    // a run ends after a move too
-    flags(1, 0, 0, 0); cycles(RUN_LENGTH);
-    expect_code(12, "first move");
-    flags(0, 0, 0, 0); cycles(1);
-    flags(1, 0, 0, 0); cycles(RUN_LENGTH - 1);
-    expect_code(12, "run restarted after a hold");
-    cycles(1);
-    expect_code(11, "restarted run complete");
-    flags(0, 0, 0, 0); cycles(1);
-
-    // two-carrier envelope, 200 ns period
-    changes_before = code_changes;
-    repeat (100) begin
-      flags(1, 0, 0, 0); cycles(2);
-      flags(0, 1, 0, 0); cycles(2);
-    end
-    repeat (100) begin
+    // a hold delays the count and does not end it
+    clear_history();
+    repeat (LOWER_LEAD - 1) begin
       flags(1, 0, 0, 0); cycles(1);
       flags(0, 0, 0, 0); cycles(1);
-      flags(0, 1, 0, 0); cycles(1);
-      flags(0, 0, 0, 0); cycles(1);
     end
-    repeat (100) begin
-      flags(1, 0, 0, 0); cycles(3);
-      flags(0, 1, 0, 0); cycles(1);
+    expect_code(13, "det_hi between holds, one short");
+    flags(1, 0, 0, 0); cycles(1);
+    expect_code(12, "det_hi between holds");
+    go_to(13);
+
+    // a raise decision takes one from the lead
+    clear_history();
+    flags(1, 0, 0, 0); cycles(LOWER_LEAD - 1);
+    flags(0, 1, 0, 0); cycles(1);
+    flags(1, 0, 0, 0); cycles(1);
+    expect_code(13, "det_lo inside the count");
+    cycles(1);
+    expect_code(12, "det_lo inside the count, two more det_hi");
+    go_to(13);
+
+    // decisions older than RUN_LENGTH drop out
+    clear_history();
+    flags(1, 0, 0, 0); cycles(1);
+    flags(0, 0, 0, 0); cycles(RUN_LENGTH - LOWER_LEAD + 1);
+    flags(1, 0, 0, 0); cycles(LOWER_LEAD - 1);
+    expect_code(13, "oldest det_hi out of the count");
+    cycles(1);
+    expect_code(12, "det_hi count complete again");
+    go_to(13);
+
+    // det_hi on three decisions of every four, det_lo on the fourth
+    clear_history();
+    flags(1, 0, 0, 0); cycles(3);
+    flags(0, 1, 0, 0); cycles(1);
+    flags(1, 0, 0, 0); cycles(1);
+    expect_code(13, "three det_hi in four, first period");
+    cycles(1);
+    expect_code(12, "three det_hi in four");
+    go_to(20);
+
+    // Every decision pattern of period 4, the beat of two carriers 5 MHz apart,
+    // from a clear history at code 20. A lead of at most zero a period must hold
+    // the code, and a lead of two or more must lower it. A lead of one gives
+    // three in a count of whole periods, so after three periods it must hold
+    // too, though its first periods may reach the lead against the holds
+    // before it. Only the pattern of four raises moves the code up.
+    held_patterns     = 0;
+    steady_patterns   = 0;
+    lowering_patterns = 0;
+    for (int pattern = 0; pattern < 81; pattern++) begin
+      pattern_lead = 0;
+      for (int k = 0; k < 4; k++) begin
+        period[k]     = (pattern / 3 ** k) % 3 - 1;
+        pattern_lead += (period[k] < 0) ? 1 : ((period[k] > 0) ? -1 : 0);
+      end
+      if (period[0] > 0 && period[1] > 0 && period[2] > 0 && period[3] > 0)
+        continue;
+
+      go_to(20);
+      clear_history();
+      start_code     = code;
+      changes_before = code_changes;
+      for (int repeat_count = 0; repeat_count < 12; repeat_count++) begin
+        if (repeat_count == 3)
+          changes_steady = code_changes;
+        for (int k = 0; k < 4; k++) begin
+          flags(period[k] < 0, period[k] > 0, 0, 0);
+          cycles(1);
+        end
+      end
+      name = $sformatf("pattern %0d %0d %0d %0d", period[0], period[1], period[2], period[3]);
+      if (pattern_lead <= 0) begin
+        check(code_changes == changes_before, {name, " holds the code"});
+        held_patterns++;
+      end else if (pattern_lead == 1) begin
+        check(code_changes == changes_steady, {name, " holds the code after three periods"});
+        steady_patterns++;
+      end else begin
+        check(code < 5'(start_code), {name, " lowers the code"});
+        lowering_patterns++;
+      end
     end
-    for (int k = 0; k < 200; k++) begin
-      flags(1, 0, 0, 0); cycles(1 + ($urandom % (RUN_LENGTH - 1)));
-      flags(0, 1, 0, 0); cycles(1 + ($urandom % (RUN_LENGTH - 1)));
+    check(held_patterns == 49 && steady_patterns == 16 && lowering_patterns == 15, "pattern classes");
+    go_to(20);
+
+    // random flags against the reference model
+    for (int k = 0; k < 4000; k++) begin
+      flags(($urandom % 8) < 3, ($urandom % 8) < 4, ($urandom % 64) == 0, ($urandom % 64) == 1);
+      cycles(1);
     end
-    flags(0, 0, 0, 0); cycles(1);
-    check(code_changes == changes_before, "two-carrier patterns");
-    expect_code(11, "after two-carrier patterns");
+    flags(0, 0, 0, 0);
+    rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    cycles(1);
+    expect_code(31, "reset after random flags");
 
     // RSSI lowering sets a ceiling
     go_to(20);
+    clear_history();
     flags(0, 1, 1, 0);
-    cycles(RUN_LENGTH);
+    cycles(LOWER_LEAD);
     expect_code(19, "rssi1 with det_lo");
     lowered_at = $time;
     flags(0, 1, 0, 0);
     cycles(1000);
     expect_code(19, "ceiling holds");
+    clear_history();
     flags(1, 0, 0, 0);
-    cycles(RUN_LENGTH + 1);
+    cycles(LOWER_LEAD + 1);
     expect_code(17, "det_hi below the ceiling");
     flags(0, 1, 0, 0);
     cycles(100);
@@ -298,14 +390,16 @@ module agc_ctrl_tb;
 
     // release by reset
     go_to(26);
+    clear_history();
     flags(0, 0, 0, 1);
-    cycles(RUN_LENGTH);
+    cycles(LOWER_LEAD);
     expect_code(25, "rssi2");
     flags(0, 1, 0, 0);
     cycles(100);
     expect_code(25, "rssi2 ceiling holds");
+    clear_history();
     flags(0, 1, 1, 1);
-    cycles(RUN_LENGTH);
+    cycles(LOWER_LEAD);
     expect_code(24, "both RSSI flags with det_lo");
     flags(0, 0, 0, 0);
     rst_n = 1'b0;

@@ -26,8 +26,9 @@ def test_cosim_smoke(tmp_path):
     assert values["code_reset"] == 31
     assert values["csel_reset"] == 8
     assert values["fsel_reset"] == 127
-    # twelfth det_hi sample at the edge at 1075 ns, then 300 ps of logic delay
-    assert values["first_step_ns"] == pytest.approx(1075.4, abs=0.2)
+    # fourth det_hi sample at the edge at 675 ns, then 300 ps of logic delay;
+    # 32 samples of det_hi give 26 steps and three coarse holds
+    assert values["first_step_ns"] == pytest.approx(675.4, abs=0.2)
     assert values["code_end"] == 5
     assert values["csel_end"] == 1
     assert values["fsel_end"] == 31

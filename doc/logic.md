@@ -6,7 +6,7 @@
 
 The logic runs on the macro's `clk_logic`, which rises 2.3 to 5.0 ns after the falling edge of the comparator clock (3.4 ns at tt). The comparators decide at that falling edge and their flags settle within 0.4 ns, so the flags are sampled at the next rising edge of `clk_logic`, and the code, `csel` and `fsel` change early in the detector's zero phase. Both halves of the next decision then see one code. The flow times each library against the edge at its own process, with the figures of the note "Logic clock from the zero phase". `csel` and `fsel` are decoded from the next code and registered, so the switch drivers never see a decode glitch when several code bits change together.
 
-The logic is synthesisable SystemVerilog with an active-low asynchronous reset. It contains 40 flip-flops and no latches.
+The logic is synthesisable SystemVerilog with an active-low asynchronous reset. It contains 56 flip-flops and no latches.
 
 ## 2. Ports
 
@@ -27,7 +27,8 @@ The parameters below set the loop timing.
 
 | Parameter | Default | Description |
 |---|---|---|
-| `RUN_LENGTH` | 12 | equal decisions needed before the first step |
+| `RUN_LENGTH` | 12 | decisions kept for the count, and raise decisions in a row needed for a raise |
+| `LOWER_LEAD` | 4 | lead of the lower over the raise decisions among the kept ones needed for a lowering |
 | `RETRY_COUNT` | 4096 | clocks from the last RSSI lowering to the release of the ceiling |
 | `COARSE_HOLD` | 1 | ignore the decision of the clock after a coarse change |
 
@@ -42,11 +43,11 @@ Each clock yields one decision from the sampled flags, as the table below gives.
 | 0 | 0 | 1 | raise |
 | 0 | 0 | 0 | hold |
 
-A step needs a run of equal decisions. From a hold, the same direction must be decided on `RUN_LENGTH` consecutive clocks, and the code steps at the clock edge that samples the last of them. While the direction persists the code then steps at every clock. A hold or the opposite direction ends the run, and the next move again needs a full run. The code saturates at 0 and 31 and never wraps.
+The logic keeps the decisions of the last `RUN_LENGTH` clocks. A lower decision lowers the code by one step when, counting itself, the lower decisions among the kept ones outnumber the raise decisions by at least `LOWER_LEAD`. Holds count for neither side. A raise decision raises the code by one step when it completes a run of `RUN_LENGTH` raise decisions, so a hold or a lower decision ends a raising run. A steady input above the window therefore lowers the code at the fourth clock and one below it raises the code at the twelfth, and the code then steps at every clock while the decisions last. The code saturates at 0 and 31 and never wraps.
 
-The run keeps the loop from following the envelope of a modulated input. Two carriers 5 MHz apart move the short-term power with a 200 ns period (four clocks), so neither flag stays asserted for 12 clocks. A 30 dB input step still settles in about 34 clocks, which is 12 clocks of run, 19 steps and two coarse holds.
+The count keeps the loop from following the envelope of a modulated input inside the window, and it still lowers one above the window. Two equal carriers 5 MHz apart move the short-term power with a 200 ns period (four clocks), from twice the mean at the beat's peak to nothing at its null. With the mean inside the window, the lower decisions of a beat lead the raise decisions by at most one, three in a count of 12, whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two in every beat, so the code is lowered at any phase, and from 0.6 dB over the threshold it is lowered at most phases. A descent of two carriers can pass up to two codes beyond the first code inside the window, because the count still holds the lower decisions taken at the codes above, and it still ends inside a window three steps wide. Raising keeps the run of 12, because the nulls of a beat inside the window give raise decisions that a count would take for a weak input.
 
-After every change of the coarse part the decision of the next clock is ignored. The code holds, and the run is neither advanced nor ended, so a coarse crossing costs exactly one clock. The hold covers the detector settling from the output common-mode step of a coarse change.
+After every change of the coarse part the decision of the next clock is ignored. The code holds and the decision is not kept, so a coarse crossing costs exactly one clock. The hold covers the detector settling from the output common-mode step of a coarse change.
 
 A lowering taken while `rssi1` or `rssi2` is high makes the new code a ceiling. `det_lo` cannot raise the code above the ceiling until it is released, either by reset or by the retry timer `RETRY_COUNT` clocks after the last RSSI lowering. With the defaults, the code can first rise above the ceiling at the 4097th clock edge after that lowering. Without the ceiling, an RSSI trip point inside the detector window gives a limit cycle (lower on RSSI, raise on `det_lo`). With it, the loop retries only once per timer period.
 
@@ -88,9 +89,9 @@ The 300 ps output delay stands for the clock-to-output delay of the flip-flops. 
 
 | Test | Content | Result |
 |---|---|---|
-| `tests/agc_ctrl_tb.sv` (Icarus) | reset to 31 ahead of any clock and with flags asserted, saturation at 31 and 0, lowering priority (`det_hi` with `det_lo`, RSSI with `det_lo`, both RSSI flags), the run of 12 and its interruption by a hold or the opposite decision, the exact code sequence over three coarse holds, `COARSE_HOLD` off, two-carrier patterns of period 4 and random runs shorter than 12 that must not move the code, the RSSI ceiling and its release by the timer on the expected clock and by reset, an RSSI trip point inside the window that must not limit-cycle, and a cycle-by-cycle reference model with decode checks at every code | 11566 checks, 0 failures |
+| `tests/agc_ctrl_tb.sv` (Icarus) | reset to 31 ahead of any clock and with flags asserted, saturation at 31 and 0, the count of lower decisions from a clear history and against a history of raises, through holds, with a raise decision inside it and with its oldest decision dropped, the run of 12 raises and its interruption by a hold or a lower decision, lowering priority (`det_hi` with `det_lo`, RSSI with `det_lo`, both RSSI flags), the exact code sequence over three coarse holds, `COARSE_HOLD` off, every decision pattern of period 4 (a lead of at most zero a period holds the code, a lead of two or more lowers it, a lead of one holds it after three periods), 4000 clocks of random flags, the RSSI ceiling and its release by the timer on the expected clock and by reset, an RSSI trip point inside the window that must not limit-cycle, and a cycle-by-cycle reference model with decode checks at every code | 17747 checks, 0 failures |
 | Verilator lint | `-Wall` on `agc_ctrl` and `agc_cosim` | clean |
-| `benches/cosim_smoke.sp` (ngspice, d_cosim) | asynchronous reset to 31 before the first clock, `csel` 1000 and `fsel` 1111111 at reset, first step at the edge that samples the 12th `det_hi` (1075 ns plus logic delay), code 5 with `csel` 0001 and `fsel` 0011111 after 40 clocks of `det_hi` | pass |
+| `benches/cosim_smoke.sp` (ngspice, d_cosim) | asynchronous reset to 31 before the first clock, `csel` 1000 and `fsel` 1111111 at reset, first step at the edge that samples the 4th `det_hi` (675 ns plus logic delay), code 5 with `csel` 0001 and `fsel` 0011111 after 32 clocks of `det_hi` | pass |
 | Measurement scripts | `scripts/agc_settle.py` and `scripts/two_tone.py` on the synthetic traces in `tests/cases` | pass |
 
 The testbench prints `checks = N` and `failures = N` and exits non-zero on any failure.
