@@ -6,15 +6,15 @@
 
 module logic_bench;
 
-  localparam int  LOOPS      = 2;
-  localparam int  WATCH      = 60;
-  localparam int  SETTLE_MAX = 40;
-  localparam int  QUIET      = 16;
-  localparam int  RUN_LENGTH = 12;
-  localparam int  LOWER_LEAD = 4;
-  localparam int  RETRY      = 4096;
-  localparam int  BEAT_TICKS = 400;
-  localparam real BEAT_HZ    = 5e6;
+  localparam int  LOOPS       = 2;
+  localparam int  WATCH       = 60;
+  localparam int  SETTLE_MAX  = 40;
+  localparam int  QUIET       = 16;
+  localparam int  RUN_LENGTH  = 12;
+  localparam int  LOWER_LEAD  = 4;
+  localparam int  RETRY       = 4096;
+  localparam int  BEAT_TICKS  = 400;
+  localparam real BEAT_HZ     = 5e6;
   localparam int  NOISE_TONES = 32;
   localparam real NOISE_HZ    = 7.6e6;
   localparam int  NOISE_TICKS = 2000;

@@ -275,7 +275,8 @@ module agc_ctrl_tb;
     expect_code(12, "det_hi between holds");
     go_to(13);
 
-    // a raise decision takes one from the lead
+    // A raise decision takes one from the lead. With the default lead this is
+    // also det_hi on three decisions of every four, det_lo on the fourth.
     clear_history();
     flags(1, 0, 0, 0); cycles(LOWER_LEAD - 1);
     flags(0, 1, 0, 0); cycles(1);
@@ -295,14 +296,6 @@ module agc_ctrl_tb;
     expect_code(12, "det_hi count complete again");
     go_to(13);
 
-    // det_hi on three decisions of every four, det_lo on the fourth
-    clear_history();
-    flags(1, 0, 0, 0); cycles(3);
-    flags(0, 1, 0, 0); cycles(1);
-    flags(1, 0, 0, 0); cycles(1);
-    expect_code(13, "three det_hi in four, first period");
-    cycles(1);
-    expect_code(12, "three det_hi in four");
     go_to(20);
 
     // Every decision pattern of period 4, the beat of two carriers 5 MHz apart,
