@@ -118,7 +118,7 @@ The table gives every row of the specification and the project's own rows at the
 | ff_hot | ff | 1.98 | 85 | low |
 | ss_hot | ss | 1.62 | 85 | low |
 
-The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 1463 s on 8 cores). The CI run of commit 43ab0cb, with the loop decks listed first and only documents changed besides, gave the same figures and took 1305 s.
+The figures in the table are from the CI run of commit 5fa2dbd (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 1510 s on 8 cores).
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -138,6 +138,8 @@ The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a c
 | Code changes after settling | 16 clocks after each step | 0 | 0 | 0 | 0 | 0 | extracted core and logic |
 | Code changes with an RSSI trip inside the window | last 40 clocks | 0 | 0 | | | | extracted core and logic |
 | Code changes with two carriers 5 MHz apart | after reset | 0 | 0 | | | | extracted core and logic |
+| Mean output with two carriers 5 MHz apart (dBm) | project row, 600 and 605 MHz from code 31, clocks 41 to 60 after a step from -32 to -2 dBm at the pins, and after a rise from the window centre to 5.2 dB over the high threshold | -8.8 to -4.0 | -6.82, -7.42 | | | | extracted core and logic |
+| Code changes with two carriers after the step | project row, clocks 41 to 60 of the same two cases | 0 | 0, 0 | | | | extracted core and logic |
 | Supply current (mA) | code 31, clock running | at most 7 | 5.08 | | | | extracted core |
 | Bias settling (us) | after a 1 us and a 100 us supply ramp | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | schematic |
 | Beta-multiplier loop gain peak (dB) | 1 kHz to 10 GHz | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | schematic |
@@ -154,10 +156,10 @@ The figures in the table are from the CI run of commit 319ca79 (`.ci/run` on a c
 | Failed checks of the logic bench | | 0 | 0 | | | | model and logic |
 | Unknown outputs after reset | | 0 | 0 | | | | logic, RTL and gates |
 | Flow violations | routing, antenna, slew, capacitance, fanout | 0 | 0 | | | | sky130_fd_sc_hd |
-| Worst setup slack (ns) | slow and fast, 5 % derate, against the logic clock edge | at least 0 | 0.564 | | | | sky130_fd_sc_hd |
-| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.233 | | | | sky130_fd_sc_hd |
+| Worst setup slack (ns) | slow and fast, 5 % derate, against the logic clock edge | at least 0 | 0.575 | | | | sky130_fd_sc_hd |
+| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.200 | | | | sky130_fd_sc_hd |
 
-The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF PASS` with 34 of 34 spec items passed, and so did the core's.
+The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF PASS` with 36 of 36 spec items passed, and so did the core's.
 
 ## 5. Real-number model
 
@@ -181,7 +183,7 @@ The 19 points that set the parameters agree by construction, so the figure is se
 
 ## 6. Logic
 
-`agc_ctrl` contains 40 flip-flops and no latches. The same `rtl/agc_ctrl.sv` runs in the whole-circuit transients through d_cosim (Verilator), in the Icarus benches and through the stock OpenROAD flow.
+`agc_ctrl` contains 56 flip-flops and no latches. The same `rtl/agc_ctrl.sv` runs in the whole-circuit transients through d_cosim (Verilator), in the Icarus benches and through the stock OpenROAD flow.
 
 `logic_bench` (`model/logic_bench.sv`) closes `agc_ctrl` through the nominal model, and a second copy through a hand-written parameter set with the narrowest window and the most uneven steps that the specification allows. Both copies run on a logic clock delayed from the falling edge of `clk` (3.4 ns for the nominal copy, 6.0 ns for the other), with the model's flags taken at that falling edge, and every code change must fall inside the zero phase. It checks a 30 dB step each way, saturation at codes 0 and 31, both flags high, the RSSI ceiling and its retry on either flag, the count of lower decisions and the run of raise decisions, the hold after a coarse change, two carriers beating inside the window, an RSSI trip inside the window and reset in the middle of a move. The nominal copy also takes two carriers 5 MHz apart stepped from -32 to -2 dBm and raised from the window centre to 5.2 dB over the high threshold, each with the beat peaks on falling and on rising edges, and must hold its mean output inside the window after 40 clocks with no code change in the next 20. It then takes a seeded noise-like envelope 7.6 MHz wide (32 tones at random frequencies and phases) 30 dB over the window, and its mean output over 2000 clocks must lie inside the window. `logic_reset` (`tests/logic_reset_tb.sv`) starts the RTL and a Yosys gate-level netlist with every input unknown, with and without a running clock, and counts unknown outputs after reset.
 
@@ -191,15 +193,17 @@ The results of the logic benches and the flow are given below, from the same CI 
 
 | Figure | Value |
 |---|---|
-| Checks of `logic_bench` | 54, 0 failed |
-| Settling of the 30 dB step in the model loop | 20 clocks each way |
+| Checks of `logic_bench` | 63, 0 failed |
+| Settling of the 30 dB step in the model loop | 16 clocks up, 20 clocks down |
+| Mean output of two carriers 40 clocks after the step and after the rise, beat peaks on falling and on rising edges (dBm) | -7.50, -8.38, -7.50, -6.78 |
+| Noise-like envelope 30 dB over the window, 2000 clocks | mean output -7.09 dBm, codes 19 to 25, 67 changes |
 | Output checks of `logic_reset` | 476, 0 unknown |
-| Cells after the flow | 40 flip-flops, 2,947 um2, 57 % of the core |
-| Setup slack, slow and fast corner (ns) | 0.564, 0.749 |
-| Hold slack, fast and slow corner (ns) | 0.246, 0.666 |
-| Worst hold slack of the flow's own report (ns) | 0.233 |
+| Cells after the flow | 56 flip-flops, 4,282 um2, 51 % of the core |
+| Setup slack, slow and fast corner (ns) | 0.575, 0.864 |
+| Hold slack, fast and slow corner (ns) | 0.203, 0.632 |
+| Worst hold slack of the flow's own report (ns) | 0.200 |
 | Routing DRC and antenna violations | 0, 0 |
-| Flow run time | 107 s |
+| Flow run time | 177 s |
 
 Both corners are timed on the flow's one nominal extraction (`6_final.spef`), not on a minimum and a maximum of the wires.
 
@@ -223,11 +227,11 @@ The plots are made by `make plots` (`scripts/plot_results.py`) from the run fold
 
 ## 8. Layout
 
-`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 319ca79). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
+`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 5fa2dbd). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
 
 ## 9. Verification status
 
-Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. In the CI run of commit 319ca79 the macro and the core both ended `SIGNOFF PASS`, and `signoff/pending` holds only the three analog cells that are not drawn yet (`atten`, `bias`, and the detector with its comparators), whose locked rows no configuration uses so far.
+Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. In the CI run of commit 5fa2dbd the macro and the core both ended `SIGNOFF PASS`, and `signoff/pending` holds only the three analog cells that are not drawn yet (`atten`, `bias`, and the detector with its comparators), whose locked rows no configuration uses so far.
 
 The detector thresholds are met at the four corners with 30 mismatch samples, with about 1 dB left to the -+2.5 dB limit. The detector whose paths swap roles took four recorded attempts (note "Detector paths that swap roles"). The fourth, adopted one gives a threshold sigma of 0.18 to 0.22 dB (high) and 0.31 to 0.36 dB (low), against 0.86 to 1.23 dB at the low threshold for the auto-zeroed detector of the earlier releases. Its nominal thresholds lie within -+0.44 dB at the four corners, and at 470 and 862 MHz within 0.4 dB of the 600 MHz figure at tt and ss_hot (`make thresholds_band`, document "gist-rfvga crossing runs").
 

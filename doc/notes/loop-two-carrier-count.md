@@ -27,3 +27,5 @@ A steady tone now moves the code at the fourth lower decision instead of the twe
 | `agc_two_carrier` | no code change |
 | `agc_rssi` | no code change in the last 40 clocks |
 | `agc_step` | settled 24 clocks after the rising step and 32 after the falling one, no code change after |
+
+The CI run of commit 5fa2dbd (`.ci/run` on a clean clone, 2026-12-24) gave the same two-carrier figures, and `agc_step` settled in 24, 24, 24 and 21 clocks after the rising step and in 32, 32, 32 and 29 after the falling one at tt, ss_cold, ff_hot and ss_hot, with no code change after.
