@@ -672,7 +672,7 @@ module logic_bench;
     check(code_of(0) === 5'(code_before - 1), "rssi2: lowering inside the window",
           $sformatf("code %0d from %0d", code_of(0), code_before));
     // Under the ceiling every decision was det_lo, so the second lowering needs
-    // the lead against a history of raises.
+    // a lead of 4 against a history of raises.
     tick(1000);
     rssi2 = 1'b1;
     tick((RUN_LENGTH + LOWER_LEAD) / 2);

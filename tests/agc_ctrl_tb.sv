@@ -250,11 +250,11 @@ module agc_ctrl_tb;
     clear_history();
     flags(1, 0, 0, 0);
     cycles(LOWER_LEAD - 1);
-    expect_code(13, "det_hi one short of the lead");
+    expect_code(13, "det_hi one short of LOWER_LEAD");
     cycles(1);
-    expect_code(12, "det_hi at the lead");
+    expect_code(12, "det_hi at LOWER_LEAD");
     cycles(1);
-    expect_code(11, "det_hi after the lead");
+    expect_code(11, "det_hi after LOWER_LEAD");
     go_to(13);
 
     // lowering has priority
@@ -275,7 +275,7 @@ module agc_ctrl_tb;
     expect_code(12, "det_hi between holds");
     go_to(13);
 
-    // A raise decision takes one from the lead. With the default lead this is
+    // A raise decision takes one from the count. With the default LOWER_LEAD this is
     // also det_hi on three decisions of every four, det_lo on the fourth.
     clear_history();
     flags(1, 0, 0, 0); cycles(LOWER_LEAD - 1);
@@ -302,7 +302,7 @@ module agc_ctrl_tb;
     // from a clear history at code 20. A lead of at most zero a period must hold
     // the code, and a lead of two or more must lower it. A lead of one gives
     // three in a count of whole periods, so after three periods it must hold
-    // too, though its first periods may reach the lead against the holds
+    // too, though its first periods may reach LOWER_LEAD against the holds
     // before it. Only the pattern of four raises moves the code up.
     held_patterns     = 0;
     steady_patterns   = 0;
