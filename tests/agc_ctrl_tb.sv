@@ -294,8 +294,6 @@ module agc_ctrl_tb;
     expect_code(13, "oldest det_hi out of the count");
     cycles(1);
     expect_code(12, "det_hi count complete again");
-    go_to(13);
-
     go_to(20);
 
     // Every decision pattern of period 4, the beat of two carriers 5 MHz apart,

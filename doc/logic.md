@@ -89,7 +89,7 @@ The 300 ps output delay stands for the clock-to-output delay of the flip-flops. 
 
 | Test | Content | Result |
 |---|---|---|
-| `tests/agc_ctrl_tb.sv` (Icarus) | reset to 31 ahead of any clock and with flags asserted, saturation at 31 and 0, the count of lower decisions from a clear history and against a history of raises, through holds, with a raise decision inside it and with its oldest decision dropped, the run of 12 raises and its interruption by a hold or a lower decision, lowering priority (`det_hi` with `det_lo`, RSSI with `det_lo`, both RSSI flags), the exact code sequence over three coarse holds, `COARSE_HOLD` off, every decision pattern of period 4 (a lead of at most zero a period holds the code, a lead of two or more lowers it, a lead of one holds it after three periods), 4000 clocks of random flags, the RSSI ceiling and its release by the timer on the expected clock and by reset, an RSSI trip point inside the window that must not limit-cycle, and a cycle-by-cycle reference model with decode checks at every code | 17726 checks, 0 failures |
+| `tests/agc_ctrl_tb.sv` (Icarus) | reset to 31 ahead of any clock and with flags asserted, saturation at 31 and 0, the count of lower decisions from a clear history and against a history of raises, through holds, with a raise decision inside it and with its oldest decision dropped, the run of 12 raises and its interruption by a hold or a lower decision, lowering priority (`det_hi` with `det_lo`, RSSI with `det_lo`, both RSSI flags), the exact code sequence over three coarse holds, `COARSE_HOLD` off, every decision pattern of period 4 (a lead of at most zero a period holds the code, a lead of two or more lowers it, a lead of one holds it after three periods), 4000 clocks of random flags, the RSSI ceiling and its release by the timer on the expected clock and by reset, an RSSI trip point inside the window that must not limit-cycle, and a cycle-by-cycle reference model with decode checks at every code | 17713 checks, 0 failures |
 | Verilator lint | `-Wall` on `agc_ctrl` and `agc_cosim` | clean |
 | `benches/cosim_smoke.sp` (ngspice, d_cosim) | asynchronous reset to 31 before the first clock, `csel` 1000 and `fsel` 1111111 at reset, first step at the edge that samples the 4th `det_hi` (675 ns plus logic delay), code 5 with `csel` 0001 and `fsel` 0011111 after 32 clocks of `det_hi` | pass |
 | Measurement scripts | `scripts/agc_settle.py` and `scripts/two_tone.py` on the synthetic traces in `tests/cases` | pass |
