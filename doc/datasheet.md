@@ -134,7 +134,7 @@ The figures in the table are from the CI run of commit 5fa2dbd (`.ci/run` on a c
 | Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 3.71 | 3.90 | 3.65 | 3.60 | extracted core |
 | High threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.06 | -0.31 | +0.19 | +0.44 | schematic detector |
 | Low threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.06 | -0.44 | +0.31 | +0.44 | schematic detector |
-| Settling after a 30 dB step (clocks) | -32 to -2 dBm at 600 MHz and back | at most 40 | 32 | 32 | 32 | 29 | extracted core and logic |
+| Settling after a 30 dB step (clocks) | 600 MHz, from the level that puts the code-31 output at -7.4 dBm, 1.4 dB above the low threshold, to 30 dB above it, and back; the bench sets both levels at each corner from the code-31 gain it measures there, about -17.5 and +12.5 dBm at the pins at tt | at most 40 | 32 | 32 | 32 | 29 | extracted core and logic |
 | Code changes after settling | 16 clocks after each step | 0 | 0 | 0 | 0 | 0 | extracted core and logic |
 | Code changes with an RSSI trip inside the window | last 40 clocks | 0 | 0 | | | | extracted core and logic |
 | Code changes with two carriers 5 MHz apart | after reset | 0 | 0 | | | | extracted core and logic |
