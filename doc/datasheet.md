@@ -84,7 +84,7 @@ The flags are sampled at every rising edge of `clk_logic` and give one decision.
 
 The logic keeps the decisions of the last 12 clocks. A lower decision lowers the code by one step when, counting itself, the lower decisions among them outnumber the raise decisions by at least 4, and holds count for neither side. A raise decision raises the code by one step when it completes a run of 12 raise decisions. A steady input above the window therefore lowers the code at the fourth clock and one below it raises the code at the twelfth, and the code then moves by one step at every clock while the decisions last. The decision of the clock after a change of the coarse part is ignored and not kept, which covers the settling of the detector after the output common-mode step of a coarse change. The code saturates at 0 and 31.
 
-The count keeps the code still for a modulated input inside the window and lowers one above it. Two equal carriers 5 MHz apart beat with a period of four clocks. With their mean output inside the window, the lower decisions of a beat lead the raise decisions by at most one, so the count of 12 stays under 4 whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two a beat, and the code is lowered at any phase. A descent of two carriers can stop up to two codes below the first code inside the window, because the count still holds the decisions taken at the codes above, and the output then still lies inside the window. The loop follows the envelope of a noise-like (OFDM) channel from code to code, and its mean output over those changes lies inside the window (section 6).
+The count keeps the code still for a modulated input inside the window and lowers one above it. Two equal carriers 5 MHz apart beat with a period of four clocks. With their mean output inside the window, the lower decisions of a beat lead the raise decisions by at most one, so the count of 12 stays under 4 whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two a beat, and the code is lowered at any phase. Two carriers less than 3.3 dB over the high threshold are not lowered at every phase of the beat. A descent of two carriers can stop up to two codes below the first code inside the window, because the count still holds the decisions taken at the codes above. With the nominal window, three steps wide, the output then still lies inside it. With a window narrowed by mismatch towards the 2.4 dB of the specification, a behavioural model of the loop, not kept in the project, ended many such descents below the low threshold. Two carriers up to about 3 dB below the low threshold are not raised, because the beat's peaks read inside the window and end every run of raise decisions, so such a descent stays below the window. The loop follows the envelope of a noise-like (OFDM) channel from code to code, and its mean output over those changes lies inside the window (section 6).
 
 A lowering taken while an RSSI flag is high makes the new code a ceiling, which `det_lo` cannot raise the code above until reset or until 4096 clocks after the last RSSI lowering. An RSSI trip point inside the detector window therefore gives one retry in each timer period and no limit cycle.
 

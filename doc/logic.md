@@ -45,7 +45,7 @@ Each clock yields one decision from the sampled flags, as the table below gives.
 
 The logic keeps the decisions of the last `RUN_LENGTH` clocks. A lower decision lowers the code by one step when, counting itself, the lower decisions among the kept ones outnumber the raise decisions by at least `LOWER_LEAD`. Holds count for neither side. A raise decision raises the code by one step when it completes a run of `RUN_LENGTH` raise decisions, so a hold or a lower decision ends a raising run. A steady input above the window therefore lowers the code at the fourth clock and one below it raises the code at the twelfth, and the code then steps at every clock while the decisions last. The code saturates at 0 and 31 and never wraps.
 
-The count keeps the loop from following the envelope of a modulated input inside the window, and it still lowers one above the window. Two equal carriers 5 MHz apart move the short-term power with a 200 ns period (four clocks), from twice the mean at the beat's peak to nothing at its null. With the mean inside the window, the lower decisions of a beat lead the raise decisions by at most one, three in a count of 12, whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two in every beat, so the code is lowered at any phase, and from 0.6 dB over the threshold it is lowered at most phases. A descent of two carriers can pass up to two codes beyond the first code inside the window, because the count still holds the lower decisions taken at the codes above, and it still ends inside a window three steps wide. Raising keeps the run of 12, because the nulls of a beat inside the window give raise decisions that a count would take for a weak input.
+The count keeps the loop from following the envelope of a modulated input inside the window, and it still lowers one above the window. Two equal carriers 5 MHz apart move the short-term power with a 200 ns period (four clocks), from twice the mean at the beat's peak to nothing at its null. With the mean inside the window, the lower decisions of a beat lead the raise decisions by at most one, three in a count of 12, whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two in every beat, so the code is lowered at any phase, and from 0.6 dB over the threshold it is lowered at most phases. A descent of two carriers can pass up to two codes beyond the first code inside the window, because the count still holds the lower decisions taken at the codes above, and it still ends inside the nominal window, three steps wide. A window narrowed by mismatch towards 2.4 dB can leave it below the low threshold: a behavioural model of the loop, not kept in the project, ended many such descents there. Raising keeps the run of 12, because the nulls of a beat inside the window give raise decisions that a count would take for a weak input. Two carriers up to about 3 dB below the low threshold are therefore not raised, since the beat's peaks read inside the window and end every run of raise decisions.
 
 After every change of the coarse part the decision of the next clock is ignored. The code holds and the decision is not kept, so a coarse crossing costs exactly one clock. The hold covers the detector settling from the output common-mode step of a coarse change.
 
