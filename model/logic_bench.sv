@@ -768,6 +768,24 @@ module logic_bench;
     end
 
     // -------------------------------------------------------------------------
+    // Two carriers falling below the window
+    // -------------------------------------------------------------------------
+    // agc_step's levels the other way: settled from reset 30 dB over the level
+    // that puts the code-31 output at -7.4 dBm, 1.4 dB above the low
+    // threshold, then that level. Each case runs with the beat peaks on
+    // falling edges and on rising edges.
+    for (int origin = 0; origin <= 25; origin += 25) begin
+      rst_n = 1'b0;
+      #1 base_dbm = -7.4 - loop[0].gain_db;
+      two_carriers(base_dbm + 30.0, real'(origin));
+      tick(2);
+      rst_n = 1'b1;
+      tick(WATCH);
+      two_carriers(base_dbm, real'(origin));
+      judge_mean($sformatf("two carriers, 30 dB fall, beat origin %0d ns", origin));
+    end
+
+    // -------------------------------------------------------------------------
     // Noise-like envelope
     // -------------------------------------------------------------------------
     // The loop follows the envelope from code to code, so the mean output is
