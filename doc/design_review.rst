@@ -135,8 +135,9 @@ The table lists every finding on the plan and where it stands.
        every 200 ns, and the loop follows the envelope.
      - high
      - A lowering needs a lead of 4 lower decisions over raise decisions
-       in the last 12, a raise a run of 12, then the code steps every
-       clock (section 6).
+       in the last 12, a raise 9 raise decisions of 12 and no lower one,
+       or 6 while a rise is in progress, then the code steps every clock
+       (section 6).
      - ``tests/agc_ctrl_tb.sv``, ``agc_two_carrier`` (row ``agc_two_carrier``),
        ``agc_two_carrier_step``
    * - C3
@@ -450,6 +451,10 @@ own notes there, with cause and fix.
        null ended every run of 12 lower decisions
      - Lowering on a lead of 4 over the last 12 decisions
      - "Two carriers held above the window by the run of equal decisions"
+   * - Two carriers falling 30 dB stopped under the window; the beat's
+       peaks ended every run of 12 raises
+     - Raise on 9 of 12 decisions, none lower, or 6 in a rise
+     - "Two carriers held under the window by the run of raise decisions"
 
 7. Planted faults
 =================

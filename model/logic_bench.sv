@@ -12,6 +12,7 @@ module logic_bench;
   localparam int  QUIET       = 16;
   localparam int  RUN_LENGTH  = 12;
   localparam int  LOWER_LEAD  = 4;
+  localparam int  RAISE_COUNT = 9;
   localparam int  RETRY       = 4096;
   localparam int  BEAT_TICKS  = 400;
   localparam real BEAT_HZ     = 5e6;
@@ -487,7 +488,7 @@ module logic_bench;
           $sformatf("code %0d, step %0d", settled[0], step_code));
 
     // -------------------------------------------------------------------------
-    // Count of lower decisions and run of raise decisions
+    // Counts of lower and of raise decisions
     // -------------------------------------------------------------------------
     restart(-2.0);
     base_dbm = in_dbm;
@@ -511,20 +512,20 @@ module logic_bench;
 
     code_before = code_of(0);
     level(base_dbm - 6.0);
-    count_changes(RUN_LENGTH - 1, changes, hi_count, lo_count);
+    count_changes(RAISE_COUNT - 1, changes, hi_count, lo_count);
     level(base_dbm);
     tick(1);
-    check(changes == 0 && lo_count == RUN_LENGTH - 1 && code_of(0) === 5'(code_before),
-          "run: 11 det_lo decisions leave the code",
+    check(changes == 0 && lo_count == RAISE_COUNT - 1 && code_of(0) === 5'(code_before),
+          "count: 8 det_lo decisions leave the code",
           $sformatf("%0d changes, %0d det_lo, code %0d from %0d", changes, lo_count, code_of(0), code_before));
     tick(20);
 
     level(base_dbm - 6.0);
-    count_changes(RUN_LENGTH - 1, changes, hi_count, lo_count);
+    count_changes(RAISE_COUNT - 1, changes, hi_count, lo_count);
     tick(1);
     level(base_dbm);
-    check(changes == 0 && code_of(0) === 5'(code_before + 1), "run: the 12th det_lo decision raises one step",
-          $sformatf("%0d changes in 11, code %0d from %0d", changes, code_of(0), code_before));
+    check(changes == 0 && code_of(0) === 5'(code_before + 1), "count: the 9th det_lo decision raises one step",
+          $sformatf("%0d changes in 8, code %0d from %0d", changes, code_of(0), code_before));
     tick(WATCH);
 
     // -------------------------------------------------------------------------

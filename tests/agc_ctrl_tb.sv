@@ -8,6 +8,8 @@ module agc_ctrl_tb;
 
   localparam int RUN_LENGTH  = 12;
   localparam int LOWER_LEAD  = 4;
+  localparam int RAISE_COUNT = 9;
+  localparam int RISE_COUNT  = 6;
   localparam int RETRY_COUNT = 4096;
 
   logic       clk    = 1'b0;
@@ -23,13 +25,14 @@ module agc_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Devices under test
   // ---------------------------------------------------------------------------
-  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .LOWER_LEAD(LOWER_LEAD), .RETRY_COUNT(RETRY_COUNT)) dut (
+  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .LOWER_LEAD(LOWER_LEAD), .RAISE_COUNT(RAISE_COUNT),
+             .RISE_COUNT(RISE_COUNT), .RETRY_COUNT(RETRY_COUNT)) dut (
     .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
     .rssi1(rssi1), .rssi2(rssi2), .code(code), .csel(csel), .fsel(fsel)
   );
 
-  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .LOWER_LEAD(LOWER_LEAD), .RETRY_COUNT(RETRY_COUNT),
-             .COARSE_HOLD(1'b0)) dut_nohold (
+  agc_ctrl #(.RUN_LENGTH(RUN_LENGTH), .LOWER_LEAD(LOWER_LEAD), .RAISE_COUNT(RAISE_COUNT),
+             .RISE_COUNT(RISE_COUNT), .RETRY_COUNT(RETRY_COUNT), .COARSE_HOLD(1'b0)) dut_nohold (
     .clk(clk), .rst_n(rst_n), .det_hi(det_hi), .det_lo(det_lo),
     .rssi1(rssi1), .rssi2(rssi2), .code(code_nohold), .csel(csel_nohold), .fsel(fsel_nohold)
   );
@@ -103,15 +106,19 @@ module agc_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Reference model
   // ---------------------------------------------------------------------------
-  // history[0] is the newest unblanked decision, -1 lower, +1 raise, 0 hold
+  // history[0] is the newest unblanked decision, -1 lower, +1 raise, 0 hold.
+  // model_age counts the unblanked decisions since the last raise, up to
+  // RUN_LENGTH, and a rise is in progress below that.
   int model_code, model_ceiling, model_retry, model_next, decision, model_lead, model_raises;
+  int model_age, model_needed;
   int history [RUN_LENGTH-1];
-  bit model_blank;
+  bit model_blank, model_quiet;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       model_code    = 31;
       model_blank   = 0;
+      model_age     = RUN_LENGTH;
       model_ceiling = 31;
       model_retry   = 0;
       foreach (history[k])
@@ -125,14 +132,23 @@ module agc_ctrl_tb;
       end else begin
         model_lead   = (decision < 0) ? 1 : ((decision > 0) ? -1 : 0);
         model_raises = (decision > 0) ? 1 : 0;
+        model_quiet  = 1;
         foreach (history[k]) begin
           model_lead   += (history[k] < 0) ? 1 : ((history[k] > 0) ? -1 : 0);
           model_raises += (history[k] > 0) ? 1 : 0;
+          if (history[k] < 0)
+            model_quiet = 0;
         end
+        model_needed = (model_age < RUN_LENGTH) ? RISE_COUNT : RAISE_COUNT;
         if (decision < 0 && model_lead >= LOWER_LEAD && model_code > 0)
           model_next = model_code - 1;
-        else if (decision > 0 && model_raises == RUN_LENGTH && model_code < model_ceiling)
+        else if (decision > 0 && model_quiet && model_code < model_ceiling
+                 && (model_raises == RUN_LENGTH || (model_age > 0 && model_raises >= model_needed)))
           model_next = model_code + 1;
+        if (model_next > model_code)
+          model_age = 0;
+        else if (model_age < RUN_LENGTH)
+          model_age++;
         for (int k = RUN_LENGTH - 2; k > 0; k--)
           history[k] = history[k-1];
         history[0]  = decision;
@@ -174,8 +190,8 @@ module agc_ctrl_tb;
   int lowered_at;
   int cycle;
   int start_code;
-  int pattern_lead;
-  int held_patterns, steady_patterns, lowering_patterns, changes_steady;
+  int pattern_lead, pattern_raises;
+  int held_patterns, steady_patterns, lowering_patterns, raising_patterns, changes_steady;
   int period [4];
   string name;
 
@@ -227,24 +243,76 @@ module agc_ctrl_tb;
     expect_code(0, "lower at 0");
     check(code_changes == changes_before, "no change at 0");
 
-    // raising needs a run of RUN_LENGTH
+    // After a history of lower decisions the first raise waits until they
+    // have all left the count.
     flags(0, 1, 0, 0);
     cycles(RUN_LENGTH - 1);
-    expect_code(0, "eleventh det_lo");
+    expect_code(0, "eleventh det_lo after det_hi");
     cycles(1);
-    expect_code(1, "twelfth det_lo");
+    expect_code(1, "twelfth det_lo after det_hi");
     go_to(13);
 
-    // a run of raises ends at a hold or a lower decision
-    changes_before = code_changes;
-    flags(0, 1, 0, 0); cycles(RUN_LENGTH - 1);
-    flags(0, 0, 0, 0); cycles(1);
-    flags(0, 1, 0, 0); cycles(RUN_LENGTH - 1);
+    // From a clear history the RAISE_COUNT-th det_lo raises. The decision
+    // right after a raise does not raise, the rise goes on at the next one,
+    // and a run of RUN_LENGTH raises at every clock.
+    clear_history();
+    flags(0, 1, 0, 0);
+    cycles(RAISE_COUNT - 1);
+    expect_code(13, "det_lo one short of RAISE_COUNT");
+    cycles(1);
+    expect_code(14, "det_lo at RAISE_COUNT");
+    cycles(1);
+    expect_code(14, "det_lo right after a raise");
+    cycles(1);
+    expect_code(15, "det_lo of a rise in progress");
+    cycles(1);
+    expect_code(16, "det_lo completing a run");
+    go_to(13);
+
+    // A hold delays the count and does not end it: det_lo on three decisions
+    // of every four raises at the RAISE_COUNT-th.
+    clear_history();
+    repeat (RAISE_COUNT / 3 - 1) begin
+      flags(0, 1, 0, 0); cycles(3);
+      flags(0, 0, 0, 0); cycles(1);
+    end
+    flags(0, 1, 0, 0); cycles(2);
+    expect_code(13, "det_lo between holds, one short");
+    cycles(1);
+    expect_code(14, "det_lo between holds");
+    go_to(13);
+
+    // A lower decision among the kept ones holds off a raise until it has left
+    // the count, and a run of RUN_LENGTH raises then.
+    clear_history();
     flags(1, 0, 0, 0); cycles(1);
     flags(0, 1, 0, 0); cycles(RUN_LENGTH - 1);
-    flags(0, 0, 0, 0); cycles(1);
-    check(code_changes == changes_before, "interrupted raising runs");
-    expect_code(13, "after interrupted raising runs");
+    expect_code(13, "det_lo with a det_hi among the kept decisions");
+    cycles(1);
+    expect_code(14, "det_lo after the det_hi has left the count");
+    go_to(13);
+
+    // A rise in progress goes on at two det_lo of every four, and a det_hi
+    // ends it: two det_lo of every four then hold the code.
+    clear_history();
+    flags(0, 1, 0, 0); cycles(RAISE_COUNT);
+    expect_code(14, "rise started by the count");
+    repeat (3) begin
+      flags(0, 0, 0, 0); cycles(1);
+      flags(0, 1, 0, 0); cycles(2);
+      flags(0, 0, 0, 0); cycles(1);
+    end
+    check(code > 5'd14, $sformatf("rise in progress at two det_lo of four: code %0d", code));
+    start_code = code;
+    flags(1, 0, 0, 0); cycles(1);
+    changes_before = code_changes;
+    repeat (12) begin
+      flags(0, 0, 0, 0); cycles(1);
+      flags(0, 1, 0, 0); cycles(2);
+      flags(0, 0, 0, 0); cycles(1);
+    end
+    check(code_changes == changes_before && code === 5'(start_code), "two det_lo of four after a det_hi hold the code");
+    go_to(13);
 
     // from a clear history, the LOWER_LEAD-th det_hi lowers
     clear_history();
@@ -297,14 +365,16 @@ module agc_ctrl_tb;
     go_to(20);
 
     // Every decision pattern of period 4, the beat of two carriers 5 MHz apart,
-    // from a clear history at code 20. A lead of at most zero a period must hold
-    // the code, and a lead of two or more must lower it. A lead of one gives
-    // three in a count of whole periods, so after three periods it must hold
-    // too, though its first periods may reach LOWER_LEAD against the holds
-    // before it. Only the pattern of four raises moves the code up.
+    // from a clear history at code 20. Three raises and a hold must raise the
+    // code. Otherwise a lead of at most zero a period must hold the code, and
+    // a lead of two or more must lower it. A lead of one gives three in a
+    // count of whole periods, so after three periods it must hold too, though
+    // its first periods may reach LOWER_LEAD against the holds before it. The
+    // pattern of four raises is left out.
     held_patterns     = 0;
     steady_patterns   = 0;
     lowering_patterns = 0;
+    raising_patterns  = 0;
     for (int pattern = 0; pattern < 81; pattern++) begin
       pattern_lead = 0;
       for (int k = 0; k < 4; k++) begin
@@ -313,6 +383,9 @@ module agc_ctrl_tb;
       end
       if (period[0] > 0 && period[1] > 0 && period[2] > 0 && period[3] > 0)
         continue;
+      pattern_raises = 0;
+      for (int k = 0; k < 4; k++)
+        pattern_raises += (period[k] > 0) ? 1 : 0;
 
       go_to(20);
       clear_history();
@@ -327,7 +400,10 @@ module agc_ctrl_tb;
         end
       end
       name = $sformatf("pattern %0d %0d %0d %0d", period[0], period[1], period[2], period[3]);
-      if (pattern_lead <= 0) begin
+      if (pattern_raises == 3 && pattern_lead == -3) begin
+        check(code > 5'(start_code), {name, " raises the code"});
+        raising_patterns++;
+      end else if (pattern_lead <= 0) begin
         check(code_changes == changes_before, {name, " holds the code"});
         held_patterns++;
       end else if (pattern_lead == 1) begin
@@ -338,7 +414,8 @@ module agc_ctrl_tb;
         lowering_patterns++;
       end
     end
-    check(held_patterns == 49 && steady_patterns == 16 && lowering_patterns == 15, "pattern classes");
+    check(held_patterns == 45 && steady_patterns == 16 && lowering_patterns == 15 && raising_patterns == 4,
+          "pattern classes");
     go_to(20);
 
     // random flags against the reference model

@@ -82,9 +82,9 @@ The flags are sampled at every rising edge of `clk_logic` and give one decision.
 | 0 | 0 | 1 | raise |
 | 0 | 0 | 0 | hold |
 
-The logic keeps the decisions of the last 12 clocks. A lower decision lowers the code by one step when, counting itself, the lower decisions among them outnumber the raise decisions by at least 4, and holds count for neither side. A raise decision raises the code by one step when it completes a run of 12 raise decisions. A steady input above the window therefore lowers the code at the fourth clock and one below it raises the code at the twelfth, and the code then moves by one step at every clock while the decisions last. The decision of the clock after a change of the coarse part is ignored and not kept, which covers the settling of the detector after the output common-mode step of a coarse change. The code saturates at 0 and 31.
+The logic keeps the decisions of the last 12 clocks. A lower decision lowers the code by one step when, counting itself, the lower decisions among them outnumber the raise decisions by at least 4, and holds count for neither side. A raise decision raises the code by one step when no lower decision is among the 12 and, counting itself, at least 9 of them are raise decisions, or at least 6 while a rise is in progress, in the 12 decisions after a raise. The decision right after a raise raises again only when it completes a run of 12 raise decisions. A steady input above the window therefore lowers the code at the fourth clock and then at every clock, and one below it raises the code at the ninth clock, at the eleventh and then at every clock while the decisions last. The decision of the clock after a change of the coarse part is ignored and not kept, which covers the settling of the detector after the output common-mode step of a coarse change. The code saturates at 0 and 31.
 
-The count keeps the code still for a modulated input inside the window and lowers one above it. Two equal carriers 5 MHz apart beat with a period of four clocks. With their mean output inside the window, the lower decisions of a beat lead the raise decisions by at most one, so the count of 12 stays under 4 whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two a beat, and the code is lowered at any phase. Two carriers less than 3.3 dB over the high threshold are not lowered at every phase of the beat. A descent of two carriers can stop up to two codes below the first code inside the window, because the count still holds the decisions taken at the codes above. With the nominal window, three steps wide, the output then still lies inside it. With a window narrowed by mismatch towards the 2.4 dB of the specification, a behavioural model of the loop, not kept in the project, ended many such descents below the low threshold. Two carriers up to about 3 dB below the low threshold are not raised, because the beat's peaks read inside the window and end every run of raise decisions, so such a descent stays below the window. The loop follows the envelope of a noise-like (OFDM) channel from code to code, and its mean output over those changes lies inside the window (section 6).
+The counts keep the code still for a modulated input inside the window and move it for one outside. Two equal carriers 5 MHz apart beat with a period of four clocks. With their mean output inside the window, the lower decisions of a beat lead the raise decisions by at most one, so the count of 12 stays under 4 whatever the phase of the beat against the clock. With the mean more than 3.3 dB over the high threshold they lead by at least two a beat, and the code is lowered at any phase. Two carriers less than 3.3 dB over the high threshold are not lowered at every phase of the beat. A descent of two carriers can stop up to two codes below the first code inside the window, because the count still holds the decisions taken at the codes above. With the nominal window, three steps wide, the output then still lies inside it. A beat inside the window gives at most two raise decisions, six in 12, under the 9 of a raise, at any phase. Under the window a beat gives three or four and the code is raised, except at phases where the two highest samples of a beat still read inside the window, up to about 2.3 dB under the low threshold: there the flags are those of carriers inside the window, and the loop leaves the code. A rise already in progress goes on at two raise decisions a beat until a peak reads over the high threshold, which with the nominal window happens only from 1.8 dB over the low threshold, so two carriers falling 30 dB from above the window end inside it (section 4). With a window narrowed by mismatch towards the 2.4 dB of the specification, a behavioural model of the loop, not kept in the project, still ended some descents and falls outside the window. The loop follows the envelope of a noise-like (OFDM) channel from code to code, and its mean output over those changes lies inside the window (section 6).
 
 A lowering taken while an RSSI flag is high makes the new code a ceiling, which `det_lo` cannot raise the code above until reset or until 4096 clocks after the last RSSI lowering. An RSSI trip point inside the detector window therefore gives one retry in each timer period and no limit cycle.
 
@@ -102,7 +102,8 @@ The timing of the loop is given below.
 | Detector zero phase | from 0.6 to 1.2 ns after the falling edge of `clk` to the rising edge |
 | Decisions kept for the count | 12 |
 | Lead of lower over raise decisions for a lowering | 4 |
-| Raise decisions in a row for a raise | 12 |
+| Raise decisions among the kept ones for a raise, with no lower decision | 9, or 6 in the 12 decisions after a raise |
+| Raise decisions in a row for a raise at the decision right after a raise | 12 |
 | Ignored decisions after a coarse change | 1 |
 | Ceiling release after the last RSSI lowering | 4096 clocks |
 | Settling after a 30 dB input step | at most 40 clocks (section 4) |
@@ -183,9 +184,9 @@ The 19 points that set the parameters agree by construction, so the figure is se
 
 ## 6. Logic
 
-`agc_ctrl` contains 56 flip-flops and no latches. The same `rtl/agc_ctrl.sv` runs in the whole-circuit transients through d_cosim (Verilator), in the Icarus benches and through the stock OpenROAD flow.
+`agc_ctrl` contains 60 flip-flops and no latches. The same `rtl/agc_ctrl.sv` runs in the whole-circuit transients through d_cosim (Verilator), in the Icarus benches and through the stock OpenROAD flow.
 
-`logic_bench` (`model/logic_bench.sv`) closes `agc_ctrl` through the nominal model, and a second copy through a hand-written parameter set with the narrowest window and the most uneven steps that the specification allows. Both copies run on a logic clock delayed from the falling edge of `clk` (3.4 ns for the nominal copy, 6.0 ns for the other), with the model's flags taken at that falling edge, and every code change must fall inside the zero phase. It checks a 30 dB step each way, saturation at codes 0 and 31, both flags high, the RSSI ceiling and its retry on either flag, the count of lower decisions and the run of raise decisions, the hold after a coarse change, two carriers beating inside the window, an RSSI trip inside the window and reset in the middle of a move. The nominal copy also takes two carriers 5 MHz apart stepped from -32 to -2 dBm and raised from the window centre to 5.2 dB over the high threshold, each with the beat peaks on falling and on rising edges, and must hold its mean output inside the window after 40 clocks with no code change in the next 20. It then takes a seeded noise-like envelope 7.6 MHz wide (32 tones at random frequencies and phases) 30 dB over the window, and its mean output over 2000 clocks must lie inside the window. `logic_reset` (`tests/logic_reset_tb.sv`) starts the RTL and a Yosys gate-level netlist with every input unknown, with and without a running clock, and counts unknown outputs after reset.
+`logic_bench` (`model/logic_bench.sv`) closes `agc_ctrl` through the nominal model, and a second copy through a hand-written parameter set with the narrowest window and the most uneven steps that the specification allows. Both copies run on a logic clock delayed from the falling edge of `clk` (3.4 ns for the nominal copy, 6.0 ns for the other), with the model's flags taken at that falling edge, and every code change must fall inside the zero phase. It checks a 30 dB step each way, saturation at codes 0 and 31, both flags high, the RSSI ceiling and its retry on either flag, the counts of lower and of raise decisions, the hold after a coarse change, two carriers beating inside the window, an RSSI trip inside the window and reset in the middle of a move. The nominal copy also takes two carriers 5 MHz apart stepped from -32 to -2 dBm, raised from the window centre to 5.2 dB over the high threshold, and dropped from 30 dB over the level that puts the code-31 output at -7.4 dBm to that level after settling there from reset, each with the beat peaks on falling and on rising edges, and must hold its mean output inside the window after 40 clocks with no code change in the next 20. It then takes a seeded noise-like envelope 7.6 MHz wide (32 tones at random frequencies and phases) 30 dB over the window, and its mean output over 2000 clocks must lie inside the window. `logic_reset` (`tests/logic_reset_tb.sv`) starts the RTL and a Yosys gate-level netlist with every input unknown, with and without a running clock, and counts unknown outputs after reset.
 
 `flow/logic_flow.sh` takes `agc_ctrl` through OpenROAD-flow-scripts on sky130hd at 20 MHz with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners and a 5 % derate on every delay. The routed block is then timed in OpenSTA at each corner alone. The flags are timed against the `clk_logic` edge at the same process: at the slow library an edge 4.0 ns after the decision and flags settled 0.6 ns after it, at the fast library 2.0 and 0.3 ns, the earliest case that the supply and temperature ranges allow (ff, 1.98 V, -40 C gives 2.26 and 0.17 ns). The code must reach the switch buffers within 3 ns of the edge.
 
