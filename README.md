@@ -28,7 +28,7 @@ A capacitive attenuator feeds four switched, degenerated Gm cells at 0, -12.8, -
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 5fa2dbd (`.ci/run` on a clean clone with an empty HOME, 2026-12-24), which ended `SIGNOFF PASS` for the macro and for the core after 1510 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn.
+The table below gives the figures of the specification's rows and of the project's own rows at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) and ss_hot (ss, 1.62 V, 85 C, resistors and capacitors low). All figures are from the CI run of commit 406d64b (`.ci/run` on a clean clone with an empty HOME, 2026-12-24), which ended `SIGNOFF PASS` for the macro and for the core after 4389 s on 8 cores. In that run the macro benches simulate the drawn core from the project's own Magic extraction (transistors and capacitance, no wire resistance, unit fingers of one device merged with their mismatch kept as independent units, `make layout`), which sign-off matches to the schematic by LVS before it uses it, and the attenuator, detector, comparators and bias from their schematics with estimated wire loads. Sign-off labels such a mixed netlist "schematic" in its table, because not every cell is drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | State |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The table below gives the figures of the specification's rows and of the project
 | Low threshold error, mean -+3 sigma of 30 samples (dB) | +-2.5 | -1.01/+0.81 | -1.46/+0.45 | -0.72/+1.26 | -0.63/+1.40 | met |
 | Window, mean - 3 sigma of 30 samples (dB) | at least 2.4 | 3.71 | 3.90 | 3.65 | 3.60 | met |
 | Nominal high and low threshold errors (dB), project rows | +-0.5 | -0.06, -0.06 | -0.31, -0.44 | +0.19, +0.31 | +0.44, +0.44 | met |
-| Settling after a 30 dB step (cycles) | at most 40 | 32 | 32 | 32 | 29 | met |
+| Settling after a 30 dB step (cycles) | at most 40 | 30 | 30 | 30 | 27 | met |
 | Code changes after settling | 0 | 0 | 0 | 0 | 0 | met |
 | Supply current at 1.8 V (mA) | at most 7 | 5.08 | | | | met |
 | Bias settling after a 1 us and a 100 us ramp (us) | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | met |
@@ -54,6 +54,8 @@ The table below gives the figures of the specification's rows and of the project
 | Code changes with two carriers 5 MHz apart | 0 | 0 | | | | met |
 | Mean output with two carriers 5 MHz apart over clocks 41 to 60 after a 30 dB step and after a rise to 5.2 dB over the window (dBm), project row | -8.8 to -4.0 | -6.82, -7.42 | | | | met |
 | Code changes in clocks 41 to 60 of those steps, project row | 0 | 0, 0 | | | | met |
+| Mean output with two carriers 5 MHz apart over clocks 41 to 60 after a 30 dB fall from above the window, beat peaks on falling and on rising edges (dBm), project row | -8.8 to -4.0 | -7.44, -7.44 | | | | met |
+| Code changes in clocks 41 to 60 of those falls, project row | 0 | 0, 0 | | | | met |
 | Sampled swing at the low comparator's preamp gate, low threshold (mV), project row | at least 30 | 127.0 | 196.7 | 70.8 | 68.1 | met |
 | Detector error 75 ns after a common-mode step (dB), project row | +-0.3 | +0.002 | +0.005 | +0.001 | -0.001 | met |
 | Logic clock lead over the flow's timed lead (ns), project row | at least 0 | 1.47 | 0.95 | 0.92 | 1.28 | met |
@@ -63,7 +65,7 @@ The table below gives the figures of the specification's rows and of the project
 | Steps of the model at 600 MHz (dB), project rows | 0.8 to 2.4 | 1.32 to 1.86 | 1.29 to 1.86 | 1.37 to 1.85 | 1.43 to 1.82 | met |
 | Failed checks of the logic bench | 0 | 0 | | | | met |
 | Unknown outputs after reset | 0 | 0 | | | | met |
-| Flow violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 0.575, 0.200 | | | | met |
+| Flow violations, worst setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 0.631, 0.187 | | | | met |
 
 The core's own sign-off (`signoff/vga_core.toml`) in the same run passed DRC in KLayout and Magic, LVS in netgen and the capacitance extraction, and caught the planted layout fault on LVS. The drawn core is 25,742 um2 with 2.5 pF of extracted wiring capacitance.
 
@@ -117,7 +119,7 @@ The design is kept in the files below.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3, and `signoff`, the sign-off command installed on the design machines. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure stands on the pending list. The Python packages of the tests and plots (`requirements.txt`) are installed into `build/pydeps` by the targets that need them.
 
-Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (708 s on a fresh clone of 5fa2dbd with an empty HOME, 2026-12-24, beside a CI run: 32 cycles, no code change after; see the note "Loop benches out of time on the extracted core" for why it was once much longer), and the second builds the same library, installs the Python packages and passes the tests.
+Two commands do all the set-up. The first builds the logic library, draws the core and runs the closed-loop step at tt on the extracted core (1608 s on a fresh clone of 406d64b with an empty HOME, 2026-12-24, beside a CI run: 30 cycles, no code change after; see the note "Loop benches out of time on the extracted core" for why it was once much longer), and the second builds the same library, installs the Python packages and passes the tests.
 
 ```
 make agc_step
@@ -139,6 +141,6 @@ The other targets are these:
 
 ## 5. Open items
 
-Every row not met and every part not built stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Every row of the specification and of the project is met in the CI run of commit 5fa2dbd. The list holds the three analog cells that are still schematics (`atten`, `bias`, and the detector with its comparators as `detector_bank`), whose locked rows on the drawn cell no configuration uses yet.
+Every row not met and every part not built stands in `signoff/pending`, with its best figure and reason, and CI prints the list. Every row of the specification and of the project is met in the CI run of commit 406d64b. The list holds the three analog cells that are still schematics (`atten`, `bias`, and the detector with its comparators as `detector_bank`), whose locked rows on the drawn cell no configuration uses yet, and the nominal thresholds at the crossing `ff_hot_lv`, which lies outside the four corners that CI judges.
 
 The detector thresholds were out of reach with the auto-zeroed detector of the earlier releases, whose threshold sigma of 0.86 to 1.23 dB came from the difference between its main and replica paths (notes "Detector thresholds under mismatch" and "Auto-zeroed detector thresholds under mismatch"). The detector whose paths swap roles removes that difference and, in its fourth recorded attempt, meets the three threshold rows at the four corners with 30 samples and the nominal rows within -+0.44 dB (note "Detector paths that swap roles").

@@ -119,7 +119,7 @@ The table gives every row of the specification and the project's own rows at the
 | ff_hot | ff | 1.98 | 85 | low |
 | ss_hot | ss | 1.62 | 85 | low |
 
-The figures in the table are from the CI run of commit 5fa2dbd (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 1510 s on 8 cores).
+The figures in the table are from the CI run of commit 406d64b (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 4389 s on 8 cores).
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -135,12 +135,14 @@ The figures in the table are from the CI run of commit 5fa2dbd (`.ci/run` on a c
 | Window (dB) | mean - 3 sigma of 30 samples | at least 2.4 | 3.71 | 3.90 | 3.65 | 3.60 | extracted core |
 | High threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.06 | -0.31 | +0.19 | +0.44 | schematic detector |
 | Low threshold error, nominal (dB) | project row, no mismatch | +-0.5 | -0.06 | -0.44 | +0.31 | +0.44 | schematic detector |
-| Settling after a 30 dB step (clocks) | 600 MHz, from the level that puts the code-31 output at -7.4 dBm, 1.4 dB above the low threshold, to 30 dB above it, and back; the bench sets both levels at each corner from the code-31 gain it measures there, about -17.5 and +12.5 dBm at the pins at tt | at most 40 | 32 | 32 | 32 | 29 | extracted core and logic |
+| Settling after a 30 dB step (clocks) | 600 MHz, from the level that puts the code-31 output at -7.4 dBm, 1.4 dB above the low threshold, to 30 dB above it, and back; the bench sets both levels at each corner from the code-31 gain it measures there, about -17.5 and +12.5 dBm at the pins at tt | at most 40 | 30 | 30 | 30 | 27 | extracted core and logic |
 | Code changes after settling | 16 clocks after each step | 0 | 0 | 0 | 0 | 0 | extracted core and logic |
 | Code changes with an RSSI trip inside the window | last 40 clocks | 0 | 0 | | | | extracted core and logic |
 | Code changes with two carriers 5 MHz apart | after reset | 0 | 0 | | | | extracted core and logic |
 | Mean output with two carriers 5 MHz apart (dBm) | project row, 600 and 605 MHz from code 31, clocks 41 to 60 after a step from -32 to -2 dBm at the pins, and after a rise from the window centre to 5.2 dB over the high threshold | -8.8 to -4.0 | -6.82, -7.42 | | | | extracted core and logic |
 | Code changes with two carriers after the step | project row, clocks 41 to 60 of the same two cases | 0 | 0, 0 | | | | extracted core and logic |
+| Mean output with two carriers after a fall (dBm) | project row, 600 and 605 MHz settled from reset 30 dB over the level that puts the code-31 output at -7.4 dBm, then that level, clocks 41 to 60 after the fall, beat peaks on falling and on rising edges of `clk` | -8.8 to -4.0 | -7.44, -7.44 | | | | extracted core and logic |
+| Code changes with two carriers after the fall | project row, clocks 41 to 60 of the same two cases | 0 | 0, 0 | | | | extracted core and logic |
 | Supply current (mA) | code 31, clock running | at most 7 | 5.08 | | | | extracted core |
 | Bias settling (us) | after a 1 us and a 100 us supply ramp | at most 5 | 0.17, 0 | 0.54, 0 | 0.01, 0 | 0.12, 0 | schematic |
 | Beta-multiplier loop gain peak (dB) | 1 kHz to 10 GHz | at most -2 | -5.29 | -5.48 | -5.12 | -4.90 | schematic |
@@ -157,10 +159,10 @@ The figures in the table are from the CI run of commit 5fa2dbd (`.ci/run` on a c
 | Failed checks of the logic bench | | 0 | 0 | | | | model and logic |
 | Unknown outputs after reset | | 0 | 0 | | | | logic, RTL and gates |
 | Flow violations | routing, antenna, slew, capacitance, fanout | 0 | 0 | | | | sky130_fd_sc_hd |
-| Worst setup slack (ns) | slow and fast, 5 % derate, against the logic clock edge | at least 0 | 0.575 | | | | sky130_fd_sc_hd |
-| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.200 | | | | sky130_fd_sc_hd |
+| Worst setup slack (ns) | slow and fast, 5 % derate, against the logic clock edge | at least 0 | 0.631 | | | | sky130_fd_sc_hd |
+| Worst hold slack (ns) | slow and fast, 5 % derate | at least 0 | 0.187 | | | | sky130_fd_sc_hd |
 
-The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF PASS` with 36 of 36 spec items passed, and so did the core's.
+The rows of the logic are judged once and stand in the tt column. The macro's sign-off in that run ended `SIGNOFF PASS` with 38 of 38 spec items passed, and so did the core's.
 
 ## 5. Real-number model
 
@@ -194,17 +196,18 @@ The results of the logic benches and the flow are given below, from the same CI 
 
 | Figure | Value |
 |---|---|
-| Checks of `logic_bench` | 63, 0 failed |
-| Settling of the 30 dB step in the model loop | 16 clocks up, 20 clocks down |
+| Checks of `logic_bench` | 67, 0 failed |
+| Settling of the 30 dB step in the model loop | 16 clocks up, 18 clocks down |
 | Mean output of two carriers 40 clocks after the step and after the rise, beat peaks on falling and on rising edges (dBm) | -7.50, -8.38, -7.50, -6.78 |
-| Noise-like envelope 30 dB over the window, 2000 clocks | mean output -7.09 dBm, codes 19 to 25, 67 changes |
+| Mean output of two carriers 40 clocks after the fall, beat peaks on falling and on rising edges (dBm) | -7.40, -7.40 |
+| Noise-like envelope 30 dB over the window, 2000 clocks | mean output -5.82 dBm, codes 19 to 27, 158 changes |
 | Output checks of `logic_reset` | 476, 0 unknown |
-| Cells after the flow | 56 flip-flops, 4,282 um2, 51 % of the core |
-| Setup slack, slow and fast corner (ns) | 0.575, 0.864 |
-| Hold slack, fast and slow corner (ns) | 0.203, 0.632 |
-| Worst hold slack of the flow's own report (ns) | 0.200 |
+| Cells after the flow | 60 flip-flops, 4,409 um2, 50 % of the core |
+| Setup slack, slow and fast corner (ns) | 0.631, 0.939 |
+| Hold slack, fast and slow corner (ns) | 0.194, 0.489 |
+| Worst hold slack of the flow's own report (ns) | 0.187 |
 | Routing DRC and antenna violations | 0, 0 |
-| Flow run time | 177 s |
+| Flow run time | 320 s |
 
 Both corners are timed on the flow's one nominal extraction (`6_final.spef`), not on a minimum and a maximum of the wires.
 
@@ -228,11 +231,11 @@ The plots are made by `make plots` (`scripts/plot_results.py`) from the run fold
 
 ## 8. Layout
 
-`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 5fa2dbd). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
+`layout/vga_core.tcl` draws the core in batch Magic. Each main and dump device of the splitting array is split into 2 um unit fingers placed common-centroid with Ma0 around them, the two sides of the differential path mirror each other, and dummies close every row. The core measures 25,742 um2 and carries 2.5 pF of extracted wiring capacitance (CI run of commit 406d64b). It passes DRC in KLayout and Magic and LVS in netgen in its own sign-off (`signoff/vga_core.toml`), and the macro benches simulate its extraction.
 
 ## 9. Verification status
 
-Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. In the CI run of commit 5fa2dbd the macro and the core both ended `SIGNOFF PASS`, and `signoff/pending` holds only the three analog cells that are not drawn yet (`atten`, `bias`, and the detector with its comparators), whose locked rows no configuration uses so far.
+Every figure above comes from `signoff run` in CI or from `signoff sim`, with the runs named beside each table. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. In the CI run of commit 406d64b the macro and the core both ended `SIGNOFF PASS`, and `signoff/pending` holds the three analog cells that are not drawn yet (`atten`, `bias`, and the detector with its comparators), whose locked rows no configuration uses so far, and the nominal thresholds at the crossing `ff_hot_lv`, outside the four corners that CI judges (document "gist-rfvga crossing runs").
 
 The detector thresholds are met at the four corners with 30 mismatch samples, with about 1 dB left to the -+2.5 dB limit. The detector whose paths swap roles took four recorded attempts (note "Detector paths that swap roles"). The fourth, adopted one gives a threshold sigma of 0.18 to 0.22 dB (high) and 0.31 to 0.36 dB (low), against 0.86 to 1.23 dB at the low threshold for the auto-zeroed detector of the earlier releases. Its nominal thresholds lie within -+0.44 dB at the four corners, and at 470 and 862 MHz within 0.4 dB of the 600 MHz figure at tt and ss_hot (`make thresholds_band`, document "gist-rfvga crossing runs").
 

@@ -28,7 +28,7 @@ The model's other runs, for the adopted form against the run of 12, are these:
 
 A scratch copy of `logic_bench`, not kept, swept two carriers 0 to 8 dB under the low threshold in 0.8 dB steps at eight phases, after a tone had settled the loop at the window centre. After 40 clocks 9 of the 88 cases were still under the window, all within 1.6 dB of it, at phases that give two raise decisions a beat. None of them changed code in the next 20 clocks. The run of 12 left 52 under, down to 2.4 dB.
 
-Raising from rest is easier, so the loop follows a noise-like envelope more often. On the logic bench's envelope, 7.6 MHz wide and 30 dB over the window, it went over codes 19 to 27 with 156 changes in 2000 clocks and a mean output of -5.82 dBm. The run of 12 in the same bench gave codes 19 to 26, 76 changes and -7.18 dBm. Requiring 12 from rest and 6 in a rise gave 98 changes in a scratch copy. In the sweep above it left 23 of the 88 cases under the window, down to 2.4 dB, because from rest it raises only on a run of 12.
+Raising from rest is easier, so the loop follows a noise-like envelope more often. On the logic bench's envelope, 7.6 MHz wide and 30 dB over the window, it went over codes 19 to 27 with 158 changes in 2000 clocks and a mean output of -5.82 dBm. The run of 12 in the same bench gave codes 19 to 26, 76 changes and -7.18 dBm. Requiring 12 from rest and 6 in a rise gave 100 changes in a scratch copy. In the sweep above it left 23 of the 88 cases under the window, down to 2.4 dB, because from rest it raises only on a run of 12.
 
 ## Runs
 
@@ -39,5 +39,6 @@ The runs below were made on 2026-12-24.
 | `signoff sim` at tt, `agc_two_carrier_step`, the four cases | falls: -7.44 dBm at code 31 with the beat's peaks on falling and on rising edges, last change 29 and 32 clocks after the fall, none in clocks 41 to 60; step from -32 dBm and rise from the window centre: -6.82 and -7.42 dBm, none in clocks 41 to 60, as before |
 | `signoff sim` at tt, `agc_step` | settled 24 clocks after the rising step and 30 after the falling one (32 with the run of 12), no code change after |
 | `make logic_bench` | 67 checks, 0 failed; falls at -7.40 dBm at code 31 with the beat's peaks on falling and on rising edges |
+| `.ci/run` at 406d64b on a clean clone with an empty HOME | `SIGNOFF PASS` for the macro (38 of 38 spec items, faults 3 of 3) and the core; the falls at -7.44 dBm with no change in clocks 41 to 60; `agc_step` settled in 30, 30, 30 and 27 clocks at tt, ss_cold, ff_hot and ss_hot (32, 32, 32 and 29 with the run of 12) and in 24, 24, 24 and 21 after the rising step, no change after; setup slack 0.631 ns, hold slack 0.187 ns; 4389 s on 8 cores |
 | `tests/agc_ctrl_tb.sv` | 17956 checks, 0 failed |
 | `flow/logic_flow.sh` | 0 violations, setup slack 0.631 ns, hold slack 0.187 ns, 60 flip-flops, 4,409 um2 |
